@@ -1,0 +1,43 @@
+# ============================================================================
+#  startup_post.py  start-up time, ripple and phase from the startup runs
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from lomvco_meas import correlation, load_wrdata, ripple_pct, t90
+from lomvco_meas.bench import emit, run_dir, step_time_us
+
+T_EDGE = 20e-12 + 50e-12
+FINAL = (100e-9, 120e-9)
+PHASE = (115e-9, 120e-9)
+
+
+def main():
+    folder = run_dir()
+    runs = {}
+    for sign in ("plus", "minus"):
+        wave = load_wrdata(folder / f"startup_{sign}.txt")
+        tank = wave["v(xdut.p)"] - wave["v(xdut.n)"]
+        runs[sign] = (wave["time"], tank)
+
+        # the kick is over by 10 ps and the tail is still off then
+        start = float(np.interp(15e-12, wave["time"], tank))
+        emit(f"ic_{sign}_mv", start * 1e3)
+        emit("t90_ns", t90(wave["time"], tank, T_EDGE, FINAL) * 1e9)
+        emit("ripple_pct", ripple_pct(wave["time"], tank, FINAL))
+
+    follow = -correlation(*runs["plus"], *runs["minus"], *PHASE)
+    emit("phase_follow", follow)
+
+    per_step, steps = step_time_us((folder / "run.log").read_text(), 2)
+    emit("step_us", per_step)
+    emit("steps", steps)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,47 @@
+# ============================================================================
+#  bench.py  run folder, step time and figure output for bench scripts
+# ============================================================================
+
+import math
+import os
+import re
+from pathlib import Path
+
+from .checks import MeasurementError
+
+_POINTS = re.compile(r"^Transient timepoints\s*=\s*(\S+)\s*$", re.M)
+_SECONDS = re.compile(r"^Transient analysis time\s*=\s*(\S+)\s*$", re.M)
+
+
+def run_dir():
+    """The folder of the run that the sign-off tool made, or the current one by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not folder.is_dir():
+        raise MeasurementError(f"run folder {folder} does not exist")
+    return folder
+
+
+def step_time_us(log_text, runs):
+    """Mean CPU time per accepted transient step, from the deck's rusage lines.
+
+    The deck prints 'rusage tranpoints trantime' once after each of its runs transients.
+    Raises when the count of either line is not runs, or a value is not a positive number.
+    """
+    try:
+        points = [float(value) for value in _POINTS.findall(log_text)]
+        seconds = [float(value) for value in _SECONDS.findall(log_text)]
+    except ValueError as error:
+        raise MeasurementError(f"a step line cannot be read ({error})") from error
+    if len(points) != runs or len(seconds) != runs:
+        raise MeasurementError(
+            f"{len(points)} step counts and {len(seconds)} times in the log, {runs} runs expected")
+    if min(points) <= 0 or min(seconds) <= 0 or not all(map(math.isfinite, points + seconds)):
+        raise MeasurementError("a step count or time is not a positive number")
+    return 1e6 * sum(seconds) / sum(points), int(sum(points))
+
+
+def emit(name, value):
+    """Prints one figure as the sign-off tool reads it; a non-finite value is an error."""
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
