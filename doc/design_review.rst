@@ -57,7 +57,8 @@ covers it. Bench and row names are those of ``signoff/lomvco.toml``.
      - off plates biased from ct through high-value rppd, on plates pulled to
        vss
      - band prints stress_v, the peak drain-source and gate-drain of the pair,
-       tail and bank switches; own row device_stress at 1.5 V, every corner
+       tail, bank switches and pull-downs and the gate of the fine capacitors;
+       own row device_stress at 1.5 V, every corner
    * - R6
      - the tail's several pF of gate slew in 15 to 30 ns while the tank's 1 mV
        start decays in 0.6 ns, so growth would start from round-off
