@@ -2,11 +2,12 @@ lomvco startup: enable edge with +1 mV and -1 mV on the tank
 * =============================================================================
 *  startup.sp  start-up time, settled ripple and phase against the start
 * =============================================================================
-* Code 3 at vtune 1.0 V has the least gm margin: the high tank loss of the
-* lower bands with the 3.4 mA tail. The kick charges the tank to 0.9 to 1 mV
-* (0.8 pF differential at code 3), en rises in 100 ps from 20 ps.
+* Code 7 at vtune 1.0 V starts slowest: its gm margin is the least (2.68
+* against 2.84 for code 3 at ss_hot) and its tail waits for the b2 segment.
+* The kick charges the tank to just under 1 mV (1.05 to 1.15 pF differential
+* at code 7), en rises in 100 ps from 20 ps.
 
-.param code=3 vt=1.0 en0=0 ten=20p kick=0.8f
+.param code=7 vt=1.0 en0=0 ten=20p kick=1.0f
 .include benches/lib/rig.spice
 .option method=gear reltol=1e-4
 
@@ -19,7 +20,7 @@ tran 2p 120n 0 2p
 wrdata startup_plus.txt v(xdut.p) v(xdut.n) v(outp) v(outn) v(en)
 rusage tranpoints trantime
 
-alterparam kick = -0.8e-15
+alterparam kick = -1.0e-15
 reset
 tran 2p 120n 0 2p
 wrdata startup_minus.txt v(xdut.p) v(xdut.n) v(outp) v(outn) v(en)

@@ -39,7 +39,22 @@ the whole VCO come from the benches under ``benches/``.
      - the b2 gate switch was nearly off between 0.45 and 0.6 V at ss_cold
      - switch widened to 40 um, its PMOS well tied to the b2 gate line
 
-1.2 Bank and fine capacitors
+1.2 Buffer
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the buffer drew 34 uA with en low
+     - its gate bias was an rppd divider from vdd, which en does not reach
+     - vb is set by 30 uA mirrored from ibuf through 10 kohm, so it rises to
+       vdd and draws nothing once ibuf stops
+
+1.3 Bank and fine capacitors
 ----------------------------
 
 .. list-table::
@@ -66,7 +81,7 @@ the whole VCO come from the benches under ``benches/``.
        well above vss
      - inversion-mode lv NMOS with VGS = vtune
 
-1.3 Whole VCO
+1.4 Whole VCO
 -------------
 
 .. list-table::
@@ -87,12 +102,17 @@ the whole VCO come from the benches under ``benches/``.
        part was placed by the bank and pair alone
      - 45 fF of padding in the bank, two cmim flipped so that each tank node
        sees one bottom plate: 4.56 to 6.02 GHz at ff_cold
+   * - the startup bench first ran at code 3, taken as the slowest start
+     - gneg at ss_hot gave code 3 a ratio of 2.84 against 2.68 at code 7, and
+       code 7 also waits for the b2 segment of the tail
+     - startup runs code 7 at vtune 1.0 V: 8.8 ns at ss_hot against 7.8 ns at
+       code 3
    * - gm_margin 2.59 at ss_hot
      - gm per device is near its weak-inversion limit at 125 C, so width gains
        less than current
      - pair widened to 140 um per side: 2.68 at ss_hot
 
-1.4 Benches
+1.5 Benches
 -----------
 
 .. list-table::
@@ -171,8 +191,8 @@ specification depends on these budgets alone.
 The band, function, power and imbalance benches start from the operating
 point with the oscillator enabled and move a charge of 0.6 pC from n to p in
 10 ps at t = 0, so that the tank starts near its final swing. The startup
-bench moves 0.8 fC instead, which leaves 0.90 to 0.95 mV on the tank over the
-corners (printed as ic_plus_mv and ic_minus_mv), and raises en 20 ps later.
+bench moves 1.0 fC instead, which leaves just under 1 mV on the tank at each
+corner (printed as ic_plus_mv and ic_minus_mv), and raises en 20 ps later.
 Starting below 1 mV makes the start-up time err long. The charge is injected
 by a bench current source at the tank nodes, reached through their flattened
 names (xdut.p, xdut.n), so the IP keeps its ports. The gneg and phasenoise

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1030 -270 0 1 {name=l8 lab=gn}
 T {matches R1} 1000 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1290 -300 0 0 {name=R3
 w=0.5u
-l=18.7u
+l=19u
 model=rppd
 body=vss
 b=0
@@ -67,19 +67,20 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1290 -330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1290 -270 0 1 {name=l10 lab=vb}
-T {divider top, vb = 0.71 vdd} 1260 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1550 -300 0 0 {name=R4
-w=0.5u
-l=46.7u
-model=rppd
-body=vss
-b=0
+T {10 kohm: drops 0.3 V for the gate bias} 1260 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -300 0 0 {name=M12
+l=0.4u
+w=3u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1550 -330 0 1 {name=l11 lab=vb}
-C {devices/lab_pin.sym} 1550 -270 0 1 {name=l12 lab=vss}
-T {divider bottom, 34 uA} 1520 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1570 -330 0 1 {name=l11 lab=vb}
+C {devices/lab_pin.sym} 1530 -300 0 0 {name=l12 lab=ibuf}
+C {devices/lab_pin.sym} 1570 -270 0 1 {name=l12a lab=vss}
+C {devices/lab_pin.sym} 1570 -300 0 1 {name=l12b lab=vss}
+T {3u / 0.4u: 30 uA from ibuf, so vb = vdd - 0.3 V and nothing flows with en low} 1520 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=C3
 model=cap_cmim
 w=10u
