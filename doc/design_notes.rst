@@ -176,7 +176,7 @@ specification depends on these budgets alone.
        lowers the tap's impedance; the row's 6 dB holds at every corner
    * - supply power
      - 8.2 mW
-     - 8.48 mW at tt, code 7 (power)
+     - 8.49 mW at tt, code 7 (power)
      - the buffer's ibuf is 200 uA and the tail 4.6 mA at tt; inside 10 mW
    * - phase noise, estimate
      - -117 dBc/Hz

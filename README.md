@@ -46,15 +46,15 @@ The table below gives the worst figure of each row of the specification over the
 | band_low       | 4.8 GHz or less   | 4.564 GHz    | ff_cold      | schematic |
 | band_high      | 5.6 GHz or more   | 6.017 GHz    | ff_cold      | schematic |
 | band_overlap   | 30 MHz or more    | 167 MHz      | ss_hot       | schematic |
-| startup        | 100 ns or less    | 7.8 ns       | ss_hot       | schematic |
-| settle         | 2 % or less       | 0.043 %      | ss_hot       | schematic |
+| startup        | 100 ns or less    | 8.8 ns       | ss_hot       | schematic |
+| settle         | 2 % or less       | 0.034 %      | ss_hot       | schematic |
 | amplitude      | 0.4 to 1.3 V      | 0.834 to 1.107 V | all      | schematic |
 | gm_margin      | 2.5 or more       | 2.68         | ss_hot       | schematic |
 | tail_filter    | 6 dB or more      | 8.1 dB       | ff_cold      | schematic |
-| imbalance      | 3 % or less       | 1.06 %       | tt sample 12 | schematic |
-| power          | 10 mW or less     | 8.48 mW      | tt           | schematic |
-| function_tt    | 0.3 V or more     | 0.523 V      | tt           | schematic |
-| function       | 0.3 V or more     | 0.482 V      | ss_cold      | schematic |
+| imbalance      | 3 % or less       | 0.89 %       | tt sample 6  | schematic |
+| power          | 10 mW or less     | 8.49 mW      | tt           | schematic |
+| function_tt    | 0.3 V or more     | 0.524 V      | tt           | schematic |
+| function       | 0.3 V or more     | 0.482 V      | ss_hot       | schematic |
 | model          | 1 % or less       | not built    |              |           |
 | phase_noise    | -110 dBc/Hz (stretch) | -105.9 dBc/Hz, estimate, missed | tt | schematic |
 | flicker_corner | 1 MHz (stretch)   | 11.8 MHz, estimate, missed | tt | schematic |
@@ -65,9 +65,9 @@ The project adds two rows of its own, from the same run.
 | Row           | Limit          | Worst   | Corner  | Source    |
 |---------------|----------------|---------|---------|-----------|
 | device_stress | 1.5 V or less  | 1.33 V  | ff_cold | schematic |
-| start_phase   | 0.9 or more    | 0.99996 | ff_cold | schematic |
+| start_phase   | 0.9 or more    | 1.000   | tt      | schematic |
 
-The same run took 267 s of wall time for the whole of `.ci/run` on 8 cores, about 0.98 million transient steps at about 2 ms a step.
+The same run took 273 s of wall time for the whole of `.ci/run` on 8 cores. Its transient benches took 0.98 million steps at 1.9 to 2.1 ms a step (step_us and steps in each bench's output).
 
 ## 4. Use
 
