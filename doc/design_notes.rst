@@ -7,8 +7,11 @@ lomvco design notes
 
 Each failure found while building the first circuit is listed with its cause
 and the fix. Block figures quoted here come from hand runs of single leaves at
-the four corners of the sign-off set, outside the repository; the figures of
-the whole VCO come from the benches under ``benches/``.
+the four corners of the sign-off set, outside the repository. Figures of the
+whole VCO before a fix come from hand runs of the benches under ``benches/``
+on that earlier circuit; figures after a fix, and those of section 2, come
+from the ``.ci/run`` run in a fresh clone on 2026-12-23 that the README
+quotes.
 
 1.1 Tail
 --------
