@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from lomvco_meas import band_figures, diff_peak, frequency, load_wrdata
-from lomvco_meas.bench import emit, run_dir, step_time_us
+from lomvco_meas.bench import emit, emit_step_time, run_dir
 
 CODES = range(8)
 TUNES = ("0.2", "1.0")
@@ -74,9 +74,7 @@ def main():
         emit(f"stress_{group}_v", volts)
     emit("stress_v", max(stress.values()))
 
-    per_step, steps = step_time_us((folder / "run.log").read_text(), len(CODES) * len(TUNES))
-    emit("step_us", per_step)
-    emit("steps", steps)
+    emit_step_time(folder, len(CODES) * len(TUNES))
 
 
 if __name__ == "__main__":

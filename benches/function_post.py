@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from lomvco_meas import diff_peak, frequency, load_wrdata
-from lomvco_meas.bench import emit, run_dir, step_time_us
+from lomvco_meas.bench import emit, emit_step_time, run_dir
 
 WINDOW = (6e-9, 10e-9)
 
@@ -31,9 +31,7 @@ def main():
     emit("f_ghz", frequency(t, tank, *WINDOW) / 1e9)
     emit("supply_mw", supply * 1e3)
 
-    per_step, steps = step_time_us((folder / "run.log").read_text(), 1)
-    emit("step_us", per_step)
-    emit("steps", steps)
+    emit_step_time(folder, 1)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from lomvco_meas import correlation, load_wrdata, ripple_pct, t90
-from lomvco_meas.bench import emit, run_dir, step_time_us
+from lomvco_meas.bench import emit, emit_step_time, run_dir
 
 T_EDGE = 20e-12 + 50e-12
 FINAL = (100e-9, 120e-9)
@@ -34,9 +34,7 @@ def main():
     follow = -correlation(*runs["plus"], *runs["minus"], *PHASE)
     emit("phase_follow", follow)
 
-    per_step, steps = step_time_us((folder / "run.log").read_text(), 2)
-    emit("step_us", per_step)
-    emit("steps", steps)
+    emit_step_time(folder, 2)
 
 
 if __name__ == "__main__":

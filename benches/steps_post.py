@@ -7,13 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lomvco_meas.bench import emit, run_dir, step_time_us
+from lomvco_meas.bench import emit_step_time, run_dir
 
 
 def main():
-    per_step, steps = step_time_us((run_dir() / "run.log").read_text(), 1)
-    emit("step_us", per_step)
-    emit("steps", steps)
+    emit_step_time(run_dir(), 1)
 
 
 if __name__ == "__main__":

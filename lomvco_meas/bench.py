@@ -40,6 +40,13 @@ def step_time_us(log_text, runs):
     return 1e6 * sum(seconds) / sum(points), int(sum(points))
 
 
+def emit_step_time(folder, runs):
+    """Prints step_us and steps of the deck's runs transients, read from folder/run.log."""
+    per_step, steps = step_time_us((folder / "run.log").read_text(), runs)
+    emit("step_us", per_step)
+    emit("steps", steps)
+
+
 def emit(name, value):
     """Prints one figure as the sign-off tool reads it; a non-finite value is an error."""
     if not math.isfinite(value):

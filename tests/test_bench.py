@@ -5,7 +5,7 @@
 import pytest
 
 from lomvco_meas import MeasurementError
-from lomvco_meas.bench import emit, run_dir, step_time_us
+from lomvco_meas.bench import emit, emit_step_time, run_dir, step_time_us
 
 LOG = """\
 Transient timepoints = 5000
@@ -58,3 +58,13 @@ def test_run_dir_follows_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     with pytest.raises(MeasurementError):
         run_dir()
+
+
+def test_emit_step_time_reads_the_run_log(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(LOG)
+    emit_step_time(tmp_path, 2)
+    assert capsys.readouterr().out == "step_us = 300\nsteps = 20000\n"
+
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(OSError):
+        emit_step_time(tmp_path, 2)
