@@ -2,10 +2,12 @@ lomvco tailnoise: tail noise at the center tap with and without the filter
 * =============================================================================
 *  tailnoise.sp  .noise of ct at 2 f0, codes 0 and 7, both tune ends
 * =============================================================================
-* xdut is the VCO as built. xnof is the same VCO assembled from the same
-* leaves with the filter left out. The tap's impedance is the same in both,
-* so the tail's share of the noise voltage at ct scales with its noise
-* current into the tap. The post script keeps the tail's devices only.
+* xdut is the VCO as signed off (the extracted core once it is drawn). xnof
+* is the same VCO assembled from the schematic leaves with the filter left
+* out. The tap's impedance is nearly the same in both, so the tail's share of
+* the noise voltage at ct scales with its noise current into the tap. The
+* post script picks the tail's devices from the expanded listing by their
+* connections, since the extracted core renames its devices.
 
 .param code=0 vt=0.2 en0=1 ten=10p kick=0
 .include benches/lib/rig.spice
@@ -38,6 +40,7 @@ xdiv2    outp2 outn2 vddb 0                                 divider_input
 .control
 set num_threads=1
 set filetype=ascii
+listing e > tailnoise_listing.txt
 foreach code 0 7
   foreach vt 0.2 1.0
     alterparam code = $code

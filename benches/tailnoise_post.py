@@ -10,20 +10,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from lomvco_meas.bench import emit, run_dir
-from lomvco_meas.rawfile import device_noise, load_raw
+from lomvco_meas.netlist import load_listing, tail_devices
+from lomvco_meas.rawfile import load_raw, named_noise
 
 CASES = [(code, tune) for code in (0, 7) for tune in ("0.2", "1.0")]
-TAIL = {"filter": "n.xdut.xcore.xtail.", "bare": "n.xnof.xtail."}
+# bench instance and the net its tail feeds
+TAIL = {"filter": ("n.xdut.", "xdut.ct"), "bare": ("n.xnof.", "ctnof")}
 
 
 def main():
     folder = run_dir()
+    devices = load_listing(folder / "tailnoise_listing.txt")
+    tails = {case: tail_devices(devices, "vdd", tap, scope) for case, (scope, tap) in TAIL.items()}
+    for case, names in tails.items():
+        emit(f"tail_devices_{case}", len(names))
+
     worst = np.inf
     for code, tune in CASES:
         density = {}
-        for case, prefix in TAIL.items():
+        for case, names in tails.items():
             vectors = load_raw(folder / f"tailnoise_{case}_c{code}_v{tune}.raw")
-            density[case], _ = device_noise(vectors, prefix)
+            density[case] = named_noise(vectors, names)
             frequency = vectors["frequency"]
 
         # the tap's impedance is common to both, so the voltage ratio is the current ratio

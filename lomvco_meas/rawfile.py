@@ -8,13 +8,7 @@ import numpy as np
 
 from .checks import MeasurementError
 
-def load_raw(path):
-    """Real vectors of a one-plot ngspice ASCII raw file, by name in file order.
-
-    Written with 'set filetype=ascii' and 'write FILE'. Names that repeat (ngspice writes
-    some noise sub-sources twice) keep their first column. Raises on a missing or binary
-    file, a missing section, a wrong count of variables or values, or a non-finite value.
-    """
+def _read_raw(path):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -69,6 +63,32 @@ def load_raw(path):
     vectors = {}
     for index, name in enumerate(names):
         vectors.setdefault(name, data[:, index])
+    return vectors, names, data
+
+
+def load_raw(path):
+    """Real vectors of a one-plot ngspice ASCII raw file, by name in file order.
+
+    Written with 'set filetype=ascii' and 'write FILE'. Names that repeat (ngspice writes
+    some noise sub-sources twice) keep their first column. Raises on a missing or binary
+    file, a missing section, a wrong count of variables or values, or a non-finite value.
+    """
+    return _read_raw(path)[0]
+
+
+def load_noise_raw(path):
+    """Noise densities of an ngspice ASCII raw file, repeated names summed in power.
+
+    PSP names two of its sub-sources alike (the flicker noise of the channel and of its
+    edge, for one), so each name's columns are added as powers. Raises as load_raw does.
+    """
+    _, names, data = _read_raw(path)
+    power = {}
+    for index, name in enumerate(names):
+        power[name] = power.get(name, 0.0) + data[:, index] ** 2
+    vectors = {name: np.sqrt(value) for name, value in power.items()}
+    if "frequency" in vectors:
+        vectors["frequency"] = data[:, names.index("frequency")]
     return vectors
 
 
@@ -87,3 +107,18 @@ def device_noise(vectors, prefix):
         raise MeasurementError(f"no noise contribution under {prefix!r}")
     power = sum(np.asarray(vectors[name], dtype=float) ** 2 for name in wholes)
     return np.sqrt(power), wholes
+
+
+def named_noise(vectors, devices):
+    """Output noise density (V/sqrt(Hz)) summed in power over the named devices.
+
+    Each device must have its whole contribution onoise_<device> in the plot; a missing
+    one raises, as does an empty list.
+    """
+    if not devices:
+        raise MeasurementError("no device named for the noise sum")
+    missing = [device for device in devices if "onoise_" + device not in vectors]
+    if missing:
+        raise MeasurementError(f"no noise contribution for {missing[0]!r} ({len(missing)} missing)")
+    power = sum(np.asarray(vectors["onoise_" + device], dtype=float) ** 2 for device in devices)
+    return np.sqrt(power)

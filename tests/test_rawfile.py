@@ -9,7 +9,7 @@ import pytest
 from scipy.constants import k as BOLTZMANN
 
 from lomvco_meas import MeasurementError
-from lomvco_meas.rawfile import device_noise, load_raw
+from lomvco_meas.rawfile import device_noise, load_noise_raw, load_raw
 
 CASES = Path(__file__).parent / "cases"
 KELVIN = 300.15
@@ -104,3 +104,48 @@ def test_garbled_value_fails(tmp_path):
     path.write_text(head + "Values:\n" + "\n".join(tokens))
     with pytest.raises(MeasurementError, match="not a number"):
         load_raw(path)
+
+
+# ----------------------------------------------------------------------------
+#  Repeated noise sub-sources
+# ----------------------------------------------------------------------------
+
+REPEATED = """Title: repeated sub-sources
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	onoise_m1_flicker	voltage-density
+	2	onoise_m1_flicker	voltage-density
+	3	onoise_m1	voltage-density
+Values:
+ 0	1e6
+	0
+	3e-9
+	5e-9
+ 1	1e7
+	4e-9
+	0
+	6e-9
+"""
+
+
+def test_noise_raw_sums_repeats_in_power(tmp_path):
+    path = tmp_path / "repeated.raw"
+    path.write_text(REPEATED)
+
+    vectors = load_noise_raw(path)
+
+    assert vectors["frequency"] == pytest.approx([1e6, 1e7])
+    assert vectors["onoise_m1_flicker"] == pytest.approx([3e-9, 4e-9])
+    assert vectors["onoise_m1"] == pytest.approx([5e-9, 6e-9])
+    assert load_raw(path)["onoise_m1_flicker"] == pytest.approx([0.0, 4e-9])
+
+
+def test_noise_raw_garbled_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_text(REPEATED.replace("\t6e-9\n", ""))
+    with pytest.raises(MeasurementError):
+        load_noise_raw(path)
