@@ -7,6 +7,9 @@ lomvco gneg: pair negative conductance against the loaded tank loss
 * A copy of the pair at the same common mode gives the pair alone, and the
 * loaded tank is the difference. Both are read where the total susceptance
 * crosses zero, the frequency at which the oscillation starts.
+* benches/gneg.py runs this deck with the fine capacitors' MOS on the kit's
+* non-quasi-static model card (rfmode=1), in this bench only, so that their
+* channel loss is counted in the tank.
 
 .param code=7 vt=1.0 en0=1 ten=10p kick=0 vcm=0.6
 .include benches/lib/rig.spice
