@@ -85,3 +85,62 @@ def leeson_dbc(f0, offset, q, power_w, noise_factor, temp_k, corner_hz=0.0):
     resonator = 1.0 + (carrier / (2.0 * quality * delta)) ** 2
     flicker = 1.0 + corner / delta
     return float(10.0 * np.log10(floor * resonator * flicker))
+
+
+# ----------------------------------------------------------------------------
+#  Phase noise by term
+# ----------------------------------------------------------------------------
+
+def fm_dbc(gain, density, offset):
+    """Estimated phase noise in dBc/Hz of a noise that modulates the frequency.
+
+    gain is the frequency's sensitivity to the noisy quantity (Hz/V or Hz/A), density that
+    quantity's amplitude density at offset (V/sqrt(Hz) or A/sqrt(Hz)). Narrow-band FM gives
+    L = (gain density)^2 / (2 offset^2). Arrays of density and offset give one value each.
+    """
+    slope = finite("gain", gain)
+    noise = np.asarray(density, dtype=float)
+    delta = np.asarray(offset, dtype=float)
+    if np.any(~np.isfinite(noise)) or np.any(noise <= 0.0):
+        raise MeasurementError("density must be positive and finite")
+    if np.any(~np.isfinite(delta)) or np.any(delta <= 0.0):
+        raise MeasurementError("offset must be positive and finite")
+    if slope == 0.0:
+        raise MeasurementError("gain is zero, so the term cannot be told from a missing one")
+    result = 10.0 * np.log10((slope * noise) ** 2 / (2.0 * delta**2))
+    return float(result) if result.ndim == 0 else result
+
+
+def sum_dbc(*terms):
+    """Power sum in dBc/Hz of terms in dBc/Hz (scalars or equal arrays)."""
+    if not terms:
+        raise MeasurementError("no term to sum")
+    arrays = [np.asarray(term, dtype=float) for term in terms]
+    if any(np.any(~np.isfinite(array)) for array in arrays):
+        raise MeasurementError("a term is not finite")
+    total = 10.0 * np.log10(sum(10.0 ** (array / 10.0) for array in arrays))
+    return float(total) if total.ndim == 0 else total
+
+
+def corner_crossing(freqs, steep_dbc, flat_dbc):
+    """Offset in Hz where a steeper term (1/f^3) falls to meet a flatter sum (1/f^2).
+
+    freqs increase; the two terms are sampled on them. The crossing is interpolated on
+    log frequency. Raises when the steep term is not above the flat one at the lowest
+    offset and below it at the highest, so a corner outside the sweep is never guessed.
+    """
+    freq = vector("freqs", freqs, 2)
+    steep = vector("steep_dbc", steep_dbc, 2)
+    flat = vector("flat_dbc", flat_dbc, 2)
+    if not freq.size == steep.size == flat.size:
+        raise MeasurementError("freqs and the two terms differ in length")
+    if np.any(freq <= 0.0) or np.any(np.diff(freq) <= 0.0):
+        raise MeasurementError("freqs must be positive and increase")
+    difference = steep - flat
+    if difference[0] <= 0.0 or difference[-1] >= 0.0:
+        raise MeasurementError(
+            f"the steep term does not cross the flat one between {freq[0]:g} and {freq[-1]:g} Hz")
+    index = int(np.nonzero(difference <= 0.0)[0][0])
+    low, high = np.log10(freq[index - 1]), np.log10(freq[index])
+    share = difference[index - 1] / (difference[index - 1] - difference[index])
+    return float(10.0 ** (low + share * (high - low)))

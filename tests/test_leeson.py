@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from lomvco_meas.leeson import corner_crossing, fm_dbc, sum_dbc
 from lomvco_meas import (MeasurementError, carrier_power_w, flicker_corner, leeson_dbc,
                          noise_factor_from_psd)
 
@@ -101,3 +102,59 @@ BAD_SPECTRA = {
 def test_bad_spectrum_raises(freqs, psd):
     with pytest.raises(MeasurementError):
         flicker_corner(freqs, psd)
+
+
+# ----------------------------------------------------------------------------
+#  Phase noise by term
+# ----------------------------------------------------------------------------
+
+def test_fm_term_of_known_slope_and_density():
+    # 600 MHz/V and 3.75 nV/sqrt(Hz) at 1 MHz: (2.25 Hz)^2 / (2e12 Hz^2), about -116 dBc/Hz
+    assert fm_dbc(600e6, 3.75e-9, 1e6) == pytest.approx(10 * np.log10(2.25**2 / 2e12), abs=1e-9)
+    assert fm_dbc(600e6, 3.75e-9, 1e6) == pytest.approx(-115.96, abs=0.01)
+
+
+def test_fm_term_doubles_by_six_db_and_falls_with_offset():
+    base = fm_dbc(600e6, 1e-9, 1e6)
+    assert fm_dbc(1200e6, 1e-9, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert fm_dbc(-600e6, 1e-9, 1e6) == pytest.approx(base)
+    assert fm_dbc(600e6, 1e-9, np.array([1e6, 1e7])) == pytest.approx([base, base - 20.0])
+
+
+def test_fm_term_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        fm_dbc(0.0, 1e-9, 1e6)
+    with pytest.raises(MeasurementError):
+        fm_dbc(600e6, -1e-9, 1e6)
+    with pytest.raises(MeasurementError):
+        fm_dbc(600e6, 1e-9, np.nan)
+
+
+def test_power_sum_of_equal_terms_is_three_db_up():
+    assert sum_dbc(-116.0, -116.0) == pytest.approx(-112.9897, abs=1e-3)
+    assert sum_dbc(-118.0, -116.0, -116.0) == pytest.approx(-111.80, abs=0.01)
+    assert sum_dbc(-100.0, -140.0) == pytest.approx(sum_dbc(-140.0, -100.0))
+    with pytest.raises(MeasurementError):
+        sum_dbc()
+    with pytest.raises(MeasurementError):
+        sum_dbc(-100.0, np.inf)
+
+
+def test_corner_of_cubic_against_square_law():
+    offsets = np.logspace(3, 9, 61)
+    # the cubic term equals the square one at 600 kHz
+    square = -114.0 - 20 * np.log10(offsets / 1e6)
+    cubic = square + 10 * np.log10(6e5 / offsets)
+    assert corner_crossing(offsets, cubic, square) == pytest.approx(6e5, rel=1e-6)
+
+
+def test_corner_refuses_swapped_terms_or_no_crossing():
+    offsets = np.logspace(3, 9, 61)
+    square = -114.0 - 20 * np.log10(offsets / 1e6)
+    cubic = square + 10 * np.log10(6e5 / offsets)
+    with pytest.raises(MeasurementError):
+        corner_crossing(offsets, square, cubic)
+    with pytest.raises(MeasurementError):
+        corner_crossing(offsets, square - 200.0 + 0 * cubic, square)
+    with pytest.raises(MeasurementError):
+        corner_crossing(offsets[::-1], cubic[::-1], square[::-1])
