@@ -1,5 +1,5 @@
 # ============================================================================
-#  band_post.py  band figures, swing and stress from the band runs
+#  band_post.py  band figures, settling, swing and stress from the band runs
 # ============================================================================
 
 import sys
@@ -9,12 +9,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from lomvco_meas import band_figures, diff_peak, frequency, load_wrdata
+from lomvco_meas import MeasurementError, band_figures, diff_peak, frequency, load_wrdata
 from lomvco_meas.bench import emit, emit_step_time, run_dir
+from lomvco_meas.tune import columns, cycle_mean, fine_range_farad, kvco, worst_magnitude
 
 CODES = range(8)
 TUNES = ("0.2", "1.0")
-WINDOW = (6e-9, 10e-9)
+RAIL_CODES = (0, 4, 6)
+WINDOW = (16e-9, 20e-9)
+DRIFT_WINDOWS = ((12e-9, 16e-9), (16e-9, 20e-9))
+RAIL_WINDOW = (13e-9, 16e-9)
+RAIL_SAMPLES = 100
+TANK_HENRY = 1.2e-9
+GATES = ("gp", "gn")
 
 
 # bank unit k is switched by on0 (unit 1), on1 (units 2 and 3) or on2 (units 4 to 7)
@@ -43,12 +50,31 @@ def device_stress(path, p, n, ct, vdd):
     }
 
 
+def gate_offsets_mv(wave, tank):
+    """Offset of each fine gate's mean from vtune over the read window, in mV."""
+    t, tune, *gates = columns(wave, "time", "v(vtune)", *(f"v(xdut.xfine.{gate})" for gate in GATES))
+    reference = cycle_mean(t, tune, tank, *WINDOW)
+    return {gate: 1e3 * (cycle_mean(t, volts, tank, *WINDOW) - reference)
+            for gate, volts in zip(GATES, gates)}
+
+
+def rail_peak(folder, code):
+    """Highest fine gate voltage with vtune at vdd, over the last cycles of the run."""
+    wave = load_wrdata(folder / f"band_rail_c{code}.txt")
+    t, *gates = columns(wave, "time", *(f"v(xdut.xfine.{gate})" for gate in GATES))
+    inside = (t >= RAIL_WINDOW[0]) & (t <= RAIL_WINDOW[1])
+    if np.count_nonzero(inside) < RAIL_SAMPLES:
+        raise MeasurementError(f"rail run of code {code} holds too few samples in its window")
+    return max(float(np.max(volts[inside])) for volts in gates)
+
+
 def main():
     folder = run_dir()
-    rows, stress = [], {}
+    rows, stress, offsets, hertz_at = [], {}, {}, {}
 
     for code in CODES:
         for tune in TUNES:
+            label = f"c{code}_v{tune.replace('.', '')}"
             wave = load_wrdata(folder / f"band_c{code}_v{tune}.txt")
             t = wave["time"]
             p, n, ct, vdd = wave["v(xdut.p)"], wave["v(xdut.n)"], wave["v(xdut.ct)"], wave["v(vdd)"]
@@ -57,10 +83,18 @@ def main():
 
             hertz = frequency(t, tank, *WINDOW)
             rows.append((code, float(tune), hertz))
-            emit(f"f_c{code}_v{tune.replace('.', '')}_ghz", hertz / 1e9)
+            hertz_at[code, tune] = hertz
+            emit(f"f_{label}_ghz", hertz / 1e9)
             emit("amp_in_v", diff_peak(t, tank, *WINDOW))
             if code == 0 and tune == "0.2":
                 emit("out0_pk_v", diff_peak(t, outputs, *WINDOW))
+
+            # settling: gate offsets over the read window, drift between the last two windows
+            for gate, millivolts in gate_offsets_mv(wave, tank).items():
+                offsets[f"{gate}_{label}"] = millivolts
+                emit(f"{gate}_offset_{label}_mv", millivolts)
+            earlier, later = (frequency(t, tank, *limits) for limits in DRIFT_WINDOWS)
+            emit(f"drift_{label}_ppm", 1e6 * (later - earlier) / later)
 
             for group, volts in device_stress(folder / f"band_stress_c{code}_v{tune}.txt",
                                               p, n, ct, vdd).items():
@@ -74,7 +108,22 @@ def main():
         emit(f"stress_{group}_v", volts)
     emit("stress_v", max(stress.values()))
 
-    emit_step_time(folder, len(CODES) * len(TUNES))
+    # tuning slope and fine range of every code, from the two tune ends
+    ranges = []
+    for code in CODES:
+        low_end, high_end = hertz_at[code, TUNES[0]], hertz_at[code, TUNES[1]]
+        slope = kvco(low_end, float(TUNES[0]), high_end, float(TUNES[1]))
+        emit(f"kvco_c{code}_mhz_per_v", slope / 1e6)
+        ranges.append(fine_range_farad(low_end, high_end, TANK_HENRY))
+    emit("fine_range_ff", 1e15 * min(ranges))
+
+    worst_key, worst = worst_magnitude(offsets)
+    print(f"# largest gate offset at {worst_key}")
+    emit("gate_offset_mv", abs(worst))
+
+    emit("gate_peak_vdd_v", max(rail_peak(folder, code) for code in RAIL_CODES))
+
+    emit_step_time(folder, len(CODES) * len(TUNES) + len(RAIL_CODES))
 
 
 if __name__ == "__main__":
