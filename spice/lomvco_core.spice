@@ -7,10 +7,4 @@ xpair    p n vss                            lomvco_pair
 xtail    vdd ct ibias en b2 ibuf vss        lomvco_tail
 xfilter  ct vss                             lomvco_filter
 xbank    p n b2 b1 b0 ct vdd vss            lomvco_bank
-
-* estimated wire loads, dropped once the core is extracted
-xwp      p     vss   cparasitic c=20f
-xwn      n     vss   cparasitic c=20f
-xwct     ct    vss   cparasitic c=20f
-xwibuf   ibuf  vss   cparasitic c=10f
 .ends lomvco_core

@@ -165,7 +165,7 @@ T {units} 0 -300 0 0 0.3 0.3 {}
 T {cmim 9.7u x 9.7u: 50 fF step per unit at typical (on minus off, differential)} 0 -270 0 0 0.25 0.25 {}
 T {switch 90u / 0.13u, 30 fingers: on-unit Q above 40 at ss_hot 4.33 GHz} 0 -245 0 0 0.25 0.25 {}
 T {pull-downs 1u / 0.13u: hold on plates near vss against the rppd current} 0 -220 0 0 0.25 0.25 {}
-T {rppd 0.5u x 192u (about 100 kOhm): 7 uA per plate from ct when on, small off-state loss} 0 -195 0 0 0.25 0.25 {}
+T {rppd 0.5u, four legs of 47.45u (b=3, 192u in all, about 100 kOhm), folded to lie under the bank caps: 7 uA per plate from ct when on, small off-state loss} 0 -195 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -80 0 0 {name=CP1
 model=cap_cmim
 w=9.7u
@@ -222,22 +222,22 @@ C {devices/lab_pin.sym} 180 180 0 0 {name=l63 lab=on0}
 C {devices/lab_pin.sym} 220 180 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RA1
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 0 290 0 1 {name=l65 lab=ct}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l66 lab=plate_p1}
 C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RB1
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 100 290 0 1 {name=l67 lab=ct}
@@ -298,22 +298,22 @@ C {devices/lab_pin.sym} 600 180 0 0 {name=l83 lab=on1}
 C {devices/lab_pin.sym} 640 180 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/rppd.sym} 420 320 0 0 {name=RA2
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 420 290 0 1 {name=l85 lab=ct}
 C {devices/lab_pin.sym} 420 350 0 1 {name=l86 lab=plate_p2}
 C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=RB2
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 520 290 0 1 {name=l87 lab=ct}
@@ -374,22 +374,22 @@ C {devices/lab_pin.sym} 1020 180 0 0 {name=l103 lab=on1}
 C {devices/lab_pin.sym} 1060 180 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 840 320 0 0 {name=RA3
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 840 290 0 1 {name=l105 lab=ct}
 C {devices/lab_pin.sym} 840 350 0 1 {name=l106 lab=plate_p3}
 C {sg13g2_pr/rppd.sym} 940 320 0 0 {name=RB3
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 940 290 0 1 {name=l107 lab=ct}
@@ -450,22 +450,22 @@ C {devices/lab_pin.sym} 1440 180 0 0 {name=l123 lab=on2}
 C {devices/lab_pin.sym} 1480 180 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/rppd.sym} 1260 320 0 0 {name=RA4
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l125 lab=ct}
 C {devices/lab_pin.sym} 1260 350 0 1 {name=l126 lab=plate_p4}
 C {sg13g2_pr/rppd.sym} 1360 320 0 0 {name=RB4
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 1360 290 0 1 {name=l127 lab=ct}
@@ -526,22 +526,22 @@ C {devices/lab_pin.sym} 1860 180 0 0 {name=l143 lab=on2}
 C {devices/lab_pin.sym} 1900 180 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/rppd.sym} 1680 320 0 0 {name=RA5
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 1680 290 0 1 {name=l145 lab=ct}
 C {devices/lab_pin.sym} 1680 350 0 1 {name=l146 lab=plate_p5}
 C {sg13g2_pr/rppd.sym} 1780 320 0 0 {name=RB5
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 1780 290 0 1 {name=l147 lab=ct}
@@ -602,22 +602,22 @@ C {devices/lab_pin.sym} 2280 180 0 0 {name=l163 lab=on2}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/rppd.sym} 2100 320 0 0 {name=RA6
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 2100 290 0 1 {name=l165 lab=ct}
 C {devices/lab_pin.sym} 2100 350 0 1 {name=l166 lab=plate_p6}
 C {sg13g2_pr/rppd.sym} 2200 320 0 0 {name=RB6
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 2200 290 0 1 {name=l167 lab=ct}
@@ -678,22 +678,22 @@ C {devices/lab_pin.sym} 2700 180 0 0 {name=l183 lab=on2}
 C {devices/lab_pin.sym} 2740 180 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/rppd.sym} 2520 320 0 0 {name=RA7
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 2520 290 0 1 {name=l185 lab=ct}
 C {devices/lab_pin.sym} 2520 350 0 1 {name=l186 lab=plate_p7}
 C {sg13g2_pr/rppd.sym} 2620 320 0 0 {name=RB7
 w=0.5u
-l=192u
+l=47.45u
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=3
 m=1
 }
 C {devices/lab_pin.sym} 2620 290 0 1 {name=l187 lab=ct}
