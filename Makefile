@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all setup netlist vco test pytest signoff clean
+.PHONY: all setup netlist vco test pytest signoff clean layout extracted
 
 all: netlist
 
@@ -44,13 +44,46 @@ test: setup netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 	@echo "=== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+#  Crossings of the specification's ranges, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSING_CONFIG  := crossings/lomvco_crossings.toml
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := gneg tailnoise startup function power band
+CROSSING_RUNS    := build/crossings
+
+.PHONY: crossings crossings-table
+
+# A failed corner does not stop the loop, so the table shows every failure
+# before the target exits non-zero.
+crossings: setup netlist
+	@rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
+	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	   git status --porcelain --untracked-files=no -- xschem spice benches signoff crossings 2>/dev/null \
+	       | sed 's/^.. /changed /'; } > $(CROSSING_RUNS)/source.txt
+	@for corner in $(CROSSING_CORNERS); do \
+	    echo "=== signoff sim at $$corner"; \
+	    log=$(CROSSING_RUNS)/$$corner.log; start=$$(date +%s); \
+	    echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $$log; \
+	    signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 2 \
+	        --out $(CROSSING_RUNS)/$$corner >> $$log 2>&1; \
+	    echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $$log; \
+	    grep '^row ' $$log || tail -n 5 $$log; \
+	done
+	@$(MAKE) --no-print-directory crossings-table
+
+crossings-table:
+	$(PYTHON) scripts/crossings_table.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) \
+	    --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) --out doc/crossings.rst
 
 netlist: $(NETLISTS)
 
@@ -61,6 +94,39 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------------------
+#  Core layout and its LVS netlist
+# ---------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_LEAVES  := $(patsubst %,build/netlist/%.spice,lomvco_pair lomvco_tail lomvco_filter lomvco_bank)
+
+layout: build/gds/lomvco_core.gds
+
+build/gds/lomvco_core.gds: layout/lomvco_core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lomvco_core.py -rd gds=$@
+
+build/netlist/lomvco_core_lvs.spice: $(CORE_LEAVES) spice/lomvco_core.spice
+	cat $^ > $@
+
+# The simulated core: Magic's extraction with each device's fingers merged into
+# the kit's multi-finger form (one instance with ng), as the schematic gives it.
+# Finger by finger the kit's model counts its per-device fringe capacitance once
+# a finger, which raised the pair's gate capacitance by about half. The match
+# names interchangeable bank plates without their instance prefix, and the
+# rename gives them the flattened schematic name that the benches probe.
+extracted: build/extracted/lomvco_core_merged.spice
+
+build/extracted/lomvco_core_merged.spice: build/gds/lomvco_core.gds build/netlist/lomvco_core_lvs.spice scripts/merge_fingers.py
+	signoff extract signoff/lomvco_core.toml lomvco_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lomvco_core.spice $@ \
+	    --rename 'plate_([pn][0-9])' 'xbank_plate_\1'
+
+doc/img/lomvco_core_layout.png: build/gds/lomvco_core.gds layout/lomvco_core_png.py
+	@mkdir -p doc/img
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lomvco_core_png.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build

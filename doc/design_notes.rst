@@ -83,6 +83,138 @@ quotes.
        unmodelled, and the kit's svaricap reaches its low state only with the
        well above vss
      - inversion-mode lv NMOS with VGS = vtune
+   * - the first gate bias, rppd of about 20 kohm a gate, gave an FM term near
+       -106 dBc/Hz at 1 MHz, a tune port pole near 2.8 MHz and 60 to 80 ns of
+       gate settling after start-up
+     - the resistors' thermal noise reaches the gates in full below the pole,
+       and each gate carries about 2.8 pF
+     - gate resistors of about 1.8 kohm with a smaller coupling ratio (below)
+   * - 1.6 kohm a gate with the first coupling (cmim 35 um x 35 um, NMOS
+       210 um) loaded the tank by 0.18 mS against the 0.15 mS budget
+     - 0.76 of the single-ended swing reached the gate, not the 0.68 assumed,
+       and the load goes with the square of that ratio over R
+     - cmim 32 um x 32 um and NMOS 254 um for a ratio of 0.68; the fine
+       range holds and the slope at 0.6 V falls from 498 to 435 MHz/V, so
+       1.8 kohm meets both the noise and the load
+   * - the band runs read the tank before the fine gates had settled
+     - the kick lowers the tank's common mode by up to 90 mV, and the rig's
+       10 kohm feed with the port's 5 pF holds the gates' common mode for
+       about 50 ns
+     - band drives vtune through 50 ohm, starts the gates 100 mV above vtune
+       and reads 16 to 20 ns, and prints the offset of every gate
+   * - with the gates started at vtune the offset reached 4.16 mV at ss_cold
+       (code 3, vtune 1.0 V)
+     - the gate time constant is longest there (5.4 ns), and 16 ns was 3 of
+       them from an offset near 110 mV
+     - gates started 100 mV high, so the common-mode drop leaves them within
+       about 30 mV of vtune
+
+Tune port
+~~~~~~~~~
+
+Each fine gate is coupled to its tank node by a 32 um x 32 um cmim and biased
+from vtune through rppd of 2 um x 13.6 um (about 1.8 kohm, body on vss). The
+tuneport bench steps vtune from 0.575 to 0.625 V at code 4 with the VCO running
+and settled. It fits an exponential to the mean of the two gates over each
+period, takes Kvco from the settled points on either side of the step, reads
+the resistors' own dissipation against the tank swing for their load, and
+takes the noise of the mean of the two gates from ``.noise``. vtune is driven
+through 50 ohm in that bench, and that source's noise is left out of the FM
+term. The table below gives the figures of ``signoff sim signoff/lomvco.toml
+tuneport`` at each corner, on the schematic leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - Kvco at 0.6 V, code 4 (MHz/V)
+     - TT_KVCO
+     - SC_KVCO
+     - SH_KVCO
+     - FC_KVCO
+     -
+   * - gate time constant (ns)
+     - TT_TAU
+     - SC_TAU
+     - SH_TAU
+     - FC_TAU
+     - 16 or less
+   * - load of the two resistors on the tank (mS)
+     - TT_LOAD
+     - SC_LOAD
+     - SH_LOAD
+     - FC_LOAD
+     - 0.15 or less
+   * - resistors' noise at the mean of the gates, 1 MHz (nV/rtHz)
+     - TT_NOISE
+     - SC_NOISE
+     - SH_NOISE
+     - FC_NOISE
+     -
+   * - FM term of the two resistors at 1 MHz (dBc/Hz, estimate)
+     - TT_FM
+     - SC_FM
+     - SH_FM
+     - FC_FM
+     - -116 or less at tt
+
+The band bench gives the rest of the tune port at every corner, from
+``signoff sim signoff/lomvco.toml band``. The fine range is the tank
+capacitance swept from 0.2 to 1.0 V, taken from the two frequencies of each
+code with 1.2 nH, at the code where it is smallest. The gate peak at vtune =
+vdd is the highest of codes 0, 4 and 6 and is printed, not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - fine range (fF)
+     - TT_RANGE
+     - SC_RANGE
+     - SH_RANGE
+     - FC_RANGE
+     - 100 or more
+   * - band_overlap (MHz)
+     - TT_OVER
+     - SC_OVER
+     - SH_OVER
+     - FC_OVER
+     - 30 or more
+   * - largest gate offset from vtune (mV)
+     - TT_OFF
+     - SC_OFF
+     - SH_OFF
+     - FC_OFF
+     - 4 or less
+   * - fine gate peak, vtune = vdd (V)
+     - TT_PEAK
+     - SC_PEAK
+     - SH_PEAK
+     - FC_PEAK
+     -
+   * - device_stress, vtune 0.2 to 1.0 V (V)
+     - TT_STRESS
+     - SC_STRESS
+     - SH_STRESS
+     - FC_STRESS
+     - 1.5 or less
+
+The drift between the last two 4 ns windows stays printed for every point. It
+reaches several hundred ppm at vtune = 0.2 V even with the gates within 1 mV of
+vtune, because the local slope there is near 1.2 GHz/V at code 0, so the gate
+offset is the measure of settling and not the drift.
 
 1.4 Whole VCO
 -------------
@@ -205,3 +337,256 @@ The tailnoise bench reads the noise of the tail's own devices at ct from the
 device contributions of ``.noise``, selected by the instance path of the tail.
 Once the core is extracted its device names change, and that selection must
 follow them.
+
+4. Core layout
+==============
+
+The core (pair, tail, filter and bank) is drawn by ``layout/lomvco_core.py``
+from the kit's PCells, and ``make layout`` writes
+``build/gds/lomvco_core.gds``. Every device size sits in the table of
+constants at the top of the script, so a change of the bank padding (CPAD1,
+CPAD2) or of a unit is one line. The picture
+``doc/img/lomvco_core_layout.png`` is drawn from the GDS by
+``layout/lomvco_core_png.py`` (``make doc/img/lomvco_core_layout.png``). The
+inductor stays outside and lands on p, n and ct at the top edge.
+
+The figures of this section come from ``signoff run
+signoff/lomvco_core.toml`` on 2026-12-23 (SIGNOFF PASS), with the route
+resistances printed by ``make layout`` in the same tree. The wiring of each
+node was summed from the extracted netlist that run simulated
+(``build/signoff/lomvco_core/netlists/lomvco_core.spice``).
+
+4.1 Floorplan
+-------------
+
+The p trunk lies left of the vertical axis and the n trunk right of it, both
+on TopMetal2, and the ct strap runs down the axis from the landing to the
+filter. The blocks are placed from the top edge down as in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Block
+     - Drawing
+     - Reason
+   * - pair
+     - two rows, A B over B A, with a dummy and a substrate tap at each end.
+       Drains rise to Metal3 rails, sources drop past the gate bar to a vss
+       rail under the row. The p rails are lifted to TopMetal2 under the p
+       trunk only, the n rails under the n trunk, and p and n rails stand
+       2 um apart
+     - common centroid; drain and source stubs never run side by side, and
+       the two lifts are mirror images
+   * - bank
+     - four rows of two slots, units (4, 2), (5, 1), (6, 3) and (7, padding).
+       CP caps lie under the p trunk, CN caps under the n trunk, the switches
+       on the axis. plate_n leaves each switch downwards. The bias rppd are
+       folded (b = 3, four legs of 47.45 um) under the cap columns of their
+       own side, each plate end reaching its plate rail on a Metal4 riser.
+       Plate rails never leave the bank
+     - bits interleaved about the centre; a short trunk; little wiring on
+       the plates, which sets the bank's off capacitance
+   * - padding
+     - CPAD1 and CPAD2 in the two inner slots of the last bank row, each
+       bottom plate crossing to the other trunk on Metal5
+     - the tank sees one bottom plate on each node
+   * - logic
+     - one NMOS row and one PMOS row with the bank inverters and the tail's
+       switches, inverters and kick. The b2 gate switch sits in a well of its
+       own, tied to gate_b2
+     - taps within 20 um of every device (LU.a, LU.b)
+   * - tail
+     - two rows of 27 units of 12/0.3 um, a dummy at each end, a b2 unit
+       after every three main units, ref, ibuf and detector units in the
+       middle of the rows
+     - the b2 segment matched to the main one along the rows
+   * - filter
+     - 2 x 2 cmim of 36.5 um on one Metal5 plate, joined on TopMetal2 strips
+       4.8 um tall to the ct strap
+     - the strips stay below the slit width (Slt.c) and the 5 um of TM2.bR
+   * - channel
+     - one Metal4 track a net left of the p trunk. Every row rail reaches its
+       track on Metal3, gate rails on Metal2
+     - any net of any row can reach any other row
+
+Ports are labelled on the landing pads (p, n, ct) and on the channel tracks
+(vdd, vss, ibias, en, b2, b1, b0, ibuf). The probed inner nets are labelled
+in the top cell with their flattened schematic names, xtail_gate and
+xbank_on0 to xbank_on2 on their tracks, xbank_plate_p1 to xbank_plate_p7 and
+xbank_plate_n1 to xbank_plate_n7 on their risers. The extraction keeps these
+names. Labelled with their plain names, the units of one bit kept the label
+(plate_p2) while unit 1 took the schematic's name (xbank_plate_p1), since
+netgen cannot tell interchangeable units apart. LVS matched with all of these
+labels in place.
+
+4.2 Drawn figures
+-----------------
+
+The drawn figures are given in the table below against their budgets. The
+route resistance is computed by the script from its own widths, lengths and
+cut counts with the sheet and via resistances of the kit's typical ITF file.
+The bank figure is the loss-equivalent series resistance of the seven units
+spread along the trunk, and the farthest unit alone sees 0.114 ohm. The fine
+capacitors attach at the outer end of the landing edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Budget
+     - p
+     - n
+   * - route to the pair
+     - 0.05 ohm
+     - 0.328 ohm
+     - 0.320 ohm
+   * - route to the bank
+     - 0.05 ohm
+     - 0.041 ohm
+     - 0.041 ohm
+   * - route to the fine capacitors
+     - 0.05 ohm
+     - 0.019 ohm
+     - 0.019 ohm
+   * - wiring on the node
+     - 120 fF
+     - 100.7 fF
+     - 101.8 fF
+   * - of which p to n
+     - included above
+     - 13.9 fF
+     - 13.9 fF
+
+Each bank plate carries 27 to 38 fF of wiring, of which 12.6 fF couples it to
+the other plate of its unit, mostly inside the switch. The extraction gives
+1843 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
+29161 um2 (lomvco_core.area_um2, budget 30000 um2). The function row on the
+extracted core gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - out_pk_v
+     - amp_in_v
+     - f_ghz
+   * - tt
+     - 0.513 V
+     - 0.964 V
+     - 4.639
+   * - ss_cold
+     - 0.469 V
+     - 0.968 V
+     - 4.625
+   * - ss_hot
+     - 0.466 V
+     - 0.904 V
+     - 4.573
+   * - ff_cold
+     - 0.539 V
+     - 1.000 V
+     - 4.693
+
+The route to the pair misses its budget. The far device of each rail sits
+across the axis, about 20 um of 2.5 um Metal3 from the lift under its own
+trunk, and each Via3 and Via4 counts 9 ohm in the kit's file. The pair's
+branch carries the pair's own capacitance and switching current, not the
+bank's, so this resistance costs far less loss than the same figure on the
+bank's route.
+
+Magic extracts every finger as a device of its own (543 MOS in the core
+against 110 in the schematic), and the function bench took 16 to 20 ms a step
+on the extracted core, against about 2 ms on the schematic in the first
+circuit's CI run.
+
+4.3 Top band with the drawn core
+--------------------------------
+
+The top band was checked with a copy of the function deck at code 0 and
+vtune 0.2 V at ff_cold (``signoff sim`` in a scratch folder, 10 ns read, not
+a row of this configuration). The table below gives the frequency as each
+part of the extraction is added, for an earlier layout whose plate rails ran
+to the channel, then for the final layout with and without the padding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Netlist
+     - f at code 0
+   * - schematic core, no wire loads
+     - 5.997 GHz
+   * - earlier layout, devices only (wiring capacitors moved to vdd-vss)
+     - 5.910 GHz
+   * - earlier layout, devices and the wiring on p and n
+     - 5.653 GHz
+   * - earlier layout, all wiring
+     - 5.457 GHz
+   * - final layout
+     - 5.540 GHz
+   * - final layout without CPAD1 and CPAD2 (layout and schematic copies)
+     - 5.738 GHz
+
+The drawn core takes the top band under its 5.6 GHz row with the padding in
+place. Of the 540 MHz lost in the earlier layout, the wiring on p and n took
+257 MHz, the rest of the wiring (mostly on the bank plates) 196 MHz, and the
+extracted devices 87 MHz.
+
+4.4 Layout failures
+-------------------
+
+Each failure met while drawing the core is listed with its cause and the
+fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the script stopped with no message and wrote no GDS
+     - ``SystemExit`` ends a KLayout script silently, and ``klayout -b``
+       skips the autorun macros that load the SG13_dev library
+     - errors are printed and exit 1; the script runs under ``klayout -zz``
+   * - every tail drain open in LVS
+     - rails of nets lifted to the top metals were never drawn
+     - each row draws its own rails
+   * - NMOS bodies off vss, PMOS wells off vdd
+     - the taps had no Via1 to their Metal2 stubs
+     - Via1 drawn on every tap
+   * - en_n shorted to b0
+     - the b2 gate switch was a row of its own at the PMOS row's height, so
+       their rails shared levels
+     - the switch joined the PMOS row after a 3 um gap for its own well
+   * - ct off the bias resistors and one filter cap
+     - the TopMetal2 pieces of the filter did not reach each other
+     - the ct strap runs the whole height of the filter
+   * - first DRC run: pSD.b, Cnt.g, M3.d, M4.d, Slt.c.TM2, TV1.d
+     - PMOS 0.6 um apart, gate bars narrower than a contact on single
+       fingers, small pads at the tracks, a 76 um TopMetal2 plate on the
+       filter, TV1 too near the TopMetal1 edge of a lift
+     - 0.8 um in PMOS rows, gate bars at least 0.3 um, pads of 0.15 um2,
+       filter strips, TV1 inside both pads
+   * - 142 fF of wiring on each tank node in the first cut
+     - drain and source stubs of the pair side by side over the fingers
+     - sources drop to a rail under the row. TopMetal1 bars along the whole
+       pair rail were tried for resistance and gave 30 fF from p to n, so
+       lifts stay under their own trunk
+   * - 70 fF on each bank plate and 53 fF from plate_p to plate_n in the
+       first cut
+     - the switch's plate_p and plate_n stubs side by side, and plate tracks
+       in the channel
+     - plate_n leaves the switch downwards, and plate rails stay in the
+       bank: 27 to 38 fF a plate, 12.6 fF across the unit
+   * - 140 fF a plate with the resistors folded under the filter
+     - plate tracks 250 um long side by side in the channel
+     - resistors folded under the cap columns, each with a riser
+   * - core area 43400 um2 in the first cut
+     - a 193 um column of straight rppd beside the channel, one bank unit a
+       row
+     - folded rppd, two units a row, a denser channel and narrow gate
+       rails: 29161 um2
