@@ -25,8 +25,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.p xdut.n xdut.ct outp outn vdd vtune
-save xdut.xcore.xbank.on0 xdut.xcore.xbank.on1 xdut.xcore.xbank.on2 xdut.xfine.gp xdut.xfine.gn
-save xdut.xcore.xbank.plate_p1 xdut.xcore.xbank.plate_n1 xdut.xcore.xbank.plate_p2 xdut.xcore.xbank.plate_n2 xdut.xcore.xbank.plate_p3 xdut.xcore.xbank.plate_n3 xdut.xcore.xbank.plate_p4 xdut.xcore.xbank.plate_n4 xdut.xcore.xbank.plate_p5 xdut.xcore.xbank.plate_n5 xdut.xcore.xbank.plate_p6 xdut.xcore.xbank.plate_n6 xdut.xcore.xbank.plate_p7 xdut.xcore.xbank.plate_n7
+save xdut.xcore.xbank_on0 xdut.xcore.xbank_on1 xdut.xcore.xbank_on2 xdut.xfine.gp xdut.xfine.gn
+save xdut.xcore.xbank_plate_p1 xdut.xcore.xbank_plate_n1 xdut.xcore.xbank_plate_p2 xdut.xcore.xbank_plate_n2 xdut.xcore.xbank_plate_p3 xdut.xcore.xbank_plate_n3 xdut.xcore.xbank_plate_p4 xdut.xcore.xbank_plate_n4 xdut.xcore.xbank_plate_p5 xdut.xcore.xbank_plate_n5 xdut.xcore.xbank_plate_p6 xdut.xcore.xbank_plate_n6 xdut.xcore.xbank_plate_p7 xdut.xcore.xbank_plate_n7
 
 * tune range: every code at 0.2 and 1.0 V
 foreach code 0 1 2 3 4 5 6 7
@@ -38,7 +38,7 @@ foreach code 0 1 2 3 4 5 6 7
     alter rvt = 50
     tran 2p 20n 11n 2p
     wrdata band_c{$code}_v{$vset}.txt v(xdut.p) v(xdut.n) v(xdut.ct) v(outp) v(outn) v(vdd) v(vtune) v(xdut.xfine.gp) v(xdut.xfine.gn)
-    wrdata band_stress_c{$code}_v{$vset}.txt v(xdut.xcore.xbank.on0) v(xdut.xcore.xbank.on1) v(xdut.xcore.xbank.on2) v(xdut.xfine.gp) v(xdut.xfine.gn) v(xdut.xcore.xbank.plate_p1) v(xdut.xcore.xbank.plate_n1) v(xdut.xcore.xbank.plate_p2) v(xdut.xcore.xbank.plate_n2) v(xdut.xcore.xbank.plate_p3) v(xdut.xcore.xbank.plate_n3) v(xdut.xcore.xbank.plate_p4) v(xdut.xcore.xbank.plate_n4) v(xdut.xcore.xbank.plate_p5) v(xdut.xcore.xbank.plate_n5) v(xdut.xcore.xbank.plate_p6) v(xdut.xcore.xbank.plate_n6) v(xdut.xcore.xbank.plate_p7) v(xdut.xcore.xbank.plate_n7)
+    wrdata band_stress_c{$code}_v{$vset}.txt v(xdut.xcore.xbank_on0) v(xdut.xcore.xbank_on1) v(xdut.xcore.xbank_on2) v(xdut.xfine.gp) v(xdut.xfine.gn) v(xdut.xcore.xbank_plate_p1) v(xdut.xcore.xbank_plate_n1) v(xdut.xcore.xbank_plate_p2) v(xdut.xcore.xbank_plate_n2) v(xdut.xcore.xbank_plate_p3) v(xdut.xcore.xbank_plate_n3) v(xdut.xcore.xbank_plate_p4) v(xdut.xcore.xbank_plate_n4) v(xdut.xcore.xbank_plate_p5) v(xdut.xcore.xbank_plate_n5) v(xdut.xcore.xbank_plate_p6) v(xdut.xcore.xbank_plate_n6) v(xdut.xcore.xbank_plate_p7) v(xdut.xcore.xbank_plate_n7)
     rusage tranpoints trantime
   end
 end

@@ -26,7 +26,7 @@ GATES = ("gp", "gn")
 
 # bank unit k is switched by on0 (unit 1), on1 (units 2 and 3) or on2 (units 4 to 7)
 UNIT_GATE = {1: 0, 2: 1, 3: 1, 4: 2, 5: 2, 6: 2, 7: 2}
-BANK = "v(xdut.xcore.xbank.{}{})"
+BANK = "v(xdut.xcore.xbank_{}{})"
 
 
 def device_stress(path, p, n, ct, vdd):

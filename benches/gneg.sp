@@ -8,8 +8,8 @@ lomvco gneg: pair negative conductance against the loaded tank loss
 * loaded tank is the difference. Both are read where the total susceptance
 * crosses zero, the frequency at which the oscillation starts.
 * benches/gneg.py runs this deck with the fine capacitors' MOS on the kit's
-* non-quasi-static model card (rfmode=1), in this bench only, so that their
-* channel loss is counted in the tank.
+* model card with its non-quasi-static switch on (PSP NQS model, swnqs = 5),
+* in this bench only, so that their channel loss is counted in the tank.
 
 .param code=7 vt=1.0 en0=1 ten=10p kick=0 vcm=0.6
 .include benches/lib/rig.spice

@@ -138,6 +138,148 @@ A second reading of the plan and the specification found the case below.
      - once the core is drawn, lomvco.toml lists it with its layout, so band,
        startup and model simulate the extracted core in the same run, and a
        missing extraction fails the run
-     - not built yet: the core layout and its configuration stand in
-       ``signoff/pending``; until then band, startup and amplitude are judged
-       on the schematic, which the sign-off table states
+     - ``signoff/lomvco.toml`` lists ``lomvco_core`` with its layout and its
+       extraction in place of the pair, tail, filter and bank, so every row
+       runs on the extracted core; ``signoff/lomvco_core.toml`` runs drc, lvs,
+       pex and the row function on the core alone
+
+3. Review of the first circuit
+==============================
+
+The first circuit (all six leaves on transistors, every locked row met on the
+schematic) was read as netlists and waveforms and run outside CI, with an
+independent phase-noise estimate by the impulse sensitivity function. The
+findings and the changed budgets of the tune port and the phase noise are
+listed below, C1 to C7 for the circuit and V1 to V7 for the second reading of
+the changed budgets. Each row gives the failing case, the severity, the fix or
+the reason for none, and the test or run that covers it. Figures after a fix
+come from the runs that the README's table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - tt, code 4, vtune 0.6 V: about 20 kohm of rppd on each fine gate gave
+       an FM term near -106 dBc/Hz at 1 MHz and a tune port pole near 2.8 MHz
+     - serious
+     - gate resistors of about 1.8 kohm (rppd 2 um x 13.6 um), coupling cmim
+       32 um x 32 um and NMOS 254 um for a coupling ratio near 0.68, so that
+       the load stays under 0.15 mS; bands re-centred with the bank padding
+     - bench tuneport (50 mV step at 0.6 V, vtune from 50 ohm) with the
+       project's rows tune_tau (16 ns), tune_load (0.15 mS) and tune_fm
+       (-116 dBc/Hz at tt); band prints Kvco at every code, row fine_range
+       (100 fF) and band_overlap at every corner
+   * - C2
+     - the 0.6 pC start moves the tank's common mode by about 80 mV, and the
+       gates re-biased with a 60 to 80 ns time constant, so the 10 ns reads
+       were about 0.4 % high at code 4, tt
+     - serious
+     - band drives vtune through 50 ohm, starts the fine gates 100 mV above
+       vtune (the start's common-mode drop takes most of it away) and reads
+       16 to 20 ns; the buffer inputs and off plates start at their operating
+       point
+     - band prints each gate's offset and the drift between 12 to 16 ns and
+       16 to 20 ns for every point; the project's row gate_offset holds the
+       offset at 4 mV at every corner
+   * - C3
+     - the estimate took the pair's device 1/f corner (11.8 MHz) and left out
+       the tail flicker through pushing and the tune resistors
+     - serious
+     - phasenoise sums the core floor (Leeson from .noise and tank Q), the
+       tune resistors' FM term (.noise of the mean of the two gates times
+       Kvco; the noise of the bench's 50 ohm vtune source is left out of
+       the term and the sum, and printed apart as source_dbc), the tail flicker (its current at
+       1 MHz from .noise times the pushing from settled runs at the tail
+       current plus and minus 2 %) and the tail's white noise the same way;
+       the corner is where the tail term meets the 1/f-squared sum
+     - phasenoise prints every term at codes 4 and 0 (stretch rows
+       phase_noise and flicker_corner); ``tests/test_leeson.py`` holds the
+       sums and the corner to known answers
+   * - C4
+     - tailnoise chose the tail's devices by their schematic path, which the
+       flat extracted core renames
+     - serious
+     - the tail's devices are chosen from ngspice's expanded listing by their
+       connections (PMOS with source on vdd and drain on the tap, with every
+       MOS that touches their gate nets); the bench fails when none is found
+     - tailnoise on the extracted core at every corner (row tail_filter);
+       ``tests/test_netlist.py`` runs the selection on a small listing
+   * - C5
+     - the kit's quasi-static MOS model gave the fine capacitors no channel
+       loss
+     - serious
+     - gneg runs the fine capacitors' NMOS on a copy of the kit's card with
+       its non-quasi-static switch on (swnqs = 5), in that bench only, said so
+       in the deck; the pair widened from 140 um to 160 um a side to keep the
+       plan's 10.5 mS at ss_hot, code 7, on the extracted core
+     - gneg at every corner (row gm_margin); ``tests/test_deck.py`` holds the
+       card edit
+   * - C6
+     - vtune at a rail put the fine gates over 1.5 V
+     - minor
+     - device_stress is held over the tune range of 0.2 to 1.0 V; the rail
+       case is printed for the datasheet's absolute maximum of vtune
+     - band prints gate_peak_vdd_v (codes 0, 4 and 6 at vtune = vdd), row
+       device_stress at every corner
+   * - C7
+     - the top band's 417 MHz of schematic margin is about the capacitance
+       that the drawn wiring adds
+     - minor
+     - wiring on p and n budgeted at 100 fF a node beyond the schematic's
+       20 fF estimate, and the bands re-centred on the extracted core with the
+       padding
+     - band_high and band_low on the extracted core at every corner; the
+       wiring of each node is given in the design notes (section 4.2), the
+       whole core's as lomvco_core.wiring_fF
+   * - V1
+     - 0.68 of the single-ended swing reaches the gate, so vtune at 1.2 V
+       gives 1.55 V at tt and about 1.7 V at ff_cold
+     - serious
+     - as C6
+     - band at vtune = vdd (gate_peak_vdd_v)
+   * - V2
+     - a Kvco of 450 MHz/V conflicts with the 100 fF fine range, and 16 ns
+       alone does not set the noise term
+     - minor
+     - Kvco is not budgeted; the resistors are sized from their noise term at
+       the slope measured at 0.6 V from points 50 mV apart, and the time
+       constant is fitted to the settling
+     - tuneport (kvco_mhz_per_v, tau_ns, fm_dbc)
+   * - V3
+     - the terms of the budget did not sum to its total, and code 0 is worse
+     - minor
+     - the budget sums to -111.8 dBc/Hz at code 4; code 0 is printed as well
+     - phasenoise (pn_1mhz_dbc, pn_1mhz_c0_dbc)
+   * - V4
+     - a drift check passes unsettled runs
+     - minor
+     - settling is judged by the gate's mean against vtune
+     - as C2
+   * - V5
+     - pushing read from short runs sits in the wrong regime, and adding the
+       two gates at Kvco/2 halves their common noise
+     - minor
+     - pushing from settled runs read in the same window; the FM term from the
+       noise of the mean of the two gates at the full Kvco
+     - phasenoise (push_mhz_per_ma, tune_dbc); tuneport (fm_dbc)
+   * - V6
+     - a capacitance-only extraction hides the tank route's resistance
+     - minor
+     - the layout script computes the route resistance of p and n from its
+       drawn widths, lengths and cuts. The bank's and the fine capacitors'
+       routes meet 0.05 ohm; the pair's route is 0.33 ohm, and in series with
+       a device of negative conductance it adds no loss (a run with 0.33 ohm
+       in series with each pair device raised gm_margin, design notes section
+       4.2), so the budget is kept for the routes that carry tank loss
+     - ``make layout`` prints route_p_ohm and route_n_ohm by branch
+   * - V7
+     - the CI time was quoted at low step counts
+     - minor
+     - every transient bench prints its steps and time a step
+     - ``.ci/run`` prints its time, recorded in the README

@@ -12,7 +12,7 @@ import pya
 #  Device sizes (um)
 # -----------------------------------------------------------------------------
 
-PAIR       = dict(w=70.0, l=0.13, ng=35)
+PAIR       = dict(w=80.0, l=0.13, ng=40)
 PAIR_DUMMY = dict(w=4.0, l=0.13, ng=2)
 TAIL_UNIT  = dict(w=12.0, l=0.3, ng=2)
 TAIL_MAIN  = 36
@@ -22,8 +22,8 @@ TAIL_IBUF  = 2
 TAIL_DUMMY = 1         # at each end of each tail row
 FILTER_CAP = dict(w=36.5, l=36.5)
 BANK_CAP   = dict(w=9.7, l=9.7)
-CPAD1      = dict(w=3.9, l=3.9)
-CPAD2      = dict(w=3.9, l=3.9)
+CPAD1      = dict(w=2.9, l=2.9)
+CPAD2      = dict(w=2.9, l=2.9)
 BANK_SW    = dict(w=90.0, l=0.13, ng=30)
 BANK_PD    = dict(w=1.0, l=0.13, ng=1)
 BANK_RES   = dict(w=0.5, l=47.45, b=3)    # four legs, 192 um of body in all

@@ -698,11 +698,11 @@ m=1
 }
 C {devices/lab_pin.sym} 2620 290 0 1 {name=l187 lab=ct}
 C {devices/lab_pin.sym} 2620 350 0 1 {name=l188 lab=plate_n7}
-T {padding, two cmim flipped so each tank node sees one bottom plate: 45 fF p to n centres the bands on 4.8 to 5.6 GHz} 2400 -420 0 0 0.25 0.25 {}
+T {padding, two cmim flipped so each tank node sees one bottom plate; 2.9 um each, the smallest that holds a TopVia2 with the 0.94 um enclosure that the layout draws, since the extracted core keeps more margin at the low band end than at the top} 2400 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CPAD1
 model=cap_cmim
-w=3.9u
-l=3.9u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
@@ -710,8 +710,8 @@ C {devices/lab_pin.sym} 2400 -330 0 1 {name=lpad1 lab=p}
 C {devices/lab_pin.sym} 2400 -270 0 1 {name=lpad2 lab=n}
 C {sg13g2_pr/cap_cmim.sym} 2600 -300 0 0 {name=CPAD2
 model=cap_cmim
-w=3.9u
-l=3.9u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }

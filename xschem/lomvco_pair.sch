@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lomvco_pair  cross-coupled NMOS pair} 0 -560 0 0 0.4 0.4 {}
-T {ABBA halves, 70 um each: 140 um per side; 120 um left gm_margin at 2.59 at ss_hot} 0 -520 0 0 0.25 0.25 {}
+T {ABBA halves, 80 um each: 160 um per side; 140 um gave gneg 10.26 mS at ss_hot, code 7, under the 10.5 mS budget} 0 -520 0 0 0.25 0.25 {}
 T {2 um fingers keep gate resistance low at 6 GHz} 0 -495 0 0 0.25 0.25 {}
 T {minimum L for gm per fF} 0 -470 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=p}
@@ -13,8 +13,8 @@ C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1A
 l=0.13u
-w=70u
-ng=35
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 220 -170 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M2A
 l=0.13u
-w=70u
-ng=35
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M2B
 l=0.13u
-w=70u
-ng=35
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 620 -170 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M1B
 l=0.13u
-w=70u
-ng=35
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
