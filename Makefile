@@ -20,7 +20,7 @@ all: netlist
 #  Set-up: Python packages and the tools that the flow calls
 # ---------------------------------------------------------------------------
 
-TOOLS := ngspice xschem signoff
+TOOLS := ngspice xschem klayout signoff
 
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -30,7 +30,7 @@ setup:
 #  The VCO at tt: frequency, amplitude and power
 # ---------------------------------------------------------------------------
 
-vco: setup netlist
+vco: setup netlist extracted
 	signoff sim signoff/lomvco.toml function --corner tt
 
 # ---------------------------------------------------------------------------
@@ -58,26 +58,29 @@ signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted
 
 CROSSING_CONFIG  := crossings/lomvco_crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := gneg tailnoise startup function power band
+CROSSING_BENCHES := gneg tailnoise startup function power tuneport band
 CROSSING_RUNS    := build/crossings
 
 .PHONY: crossings crossings-table
 
-# A failed corner does not stop the loop, so the table shows every failure
-# before the target exits non-zero.
-crossings: setup netlist
+# The four crossings run side by side, two benches at a time each, so the
+# target takes 8 cores. A failed corner does not stop the others, so the table
+# shows every failure before the target exits non-zero.
+crossings: setup netlist extracted
 	@rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
 	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
-	   git status --porcelain --untracked-files=no -- xschem spice benches signoff crossings 2>/dev/null \
+	   git status --porcelain --untracked-files=no -- xschem spice benches layout scripts signoff crossings 2>/dev/null \
 	       | sed 's/^.. /changed /'; } > $(CROSSING_RUNS)/source.txt
 	@for corner in $(CROSSING_CORNERS); do \
+	    ( log=$(CROSSING_RUNS)/$$corner.log; start=$$(date +%s); \
+	      echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $$log; \
+	      signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 2 \
+	          --out $(CROSSING_RUNS)/$$corner >> $$log 2>&1; \
+	      echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $$log ) & \
+	done; wait
+	@for corner in $(CROSSING_CORNERS); do \
 	    echo "=== signoff sim at $$corner"; \
-	    log=$(CROSSING_RUNS)/$$corner.log; start=$$(date +%s); \
-	    echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $$log; \
-	    signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 2 \
-	        --out $(CROSSING_RUNS)/$$corner >> $$log 2>&1; \
-	    echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $$log; \
-	    grep '^row ' $$log || tail -n 5 $$log; \
+	    grep '^row ' $(CROSSING_RUNS)/$$corner.log || tail -n 5 $(CROSSING_RUNS)/$$corner.log; \
 	done
 	@$(MAKE) --no-print-directory crossings-table
 

@@ -11,6 +11,9 @@ lomvco phasenoise: terms of the phase-noise estimate at codes 4 and 0
 * in every analysis here. The source's own noise is left out of the tune term
 * and printed apart. The transients start the fine gates 100 mV above vtune
 * and read 14 to 20 ns, settled as in band.
+* The gate and tap noise runs start at 1 Hz: where the pushing is small (code 0
+* has given a fraction of a MHz/mA) the tail's 1/f-cubed term meets the
+* 1/f-squared sum only a few hundred Hz from the carrier.
 
 .param code=4 vt=0.6 en0=1 ten=10p kick=0 vcm=0.6
 .param gate_lead=0.1
@@ -70,12 +73,12 @@ foreach code 4 0
   wrdata phasenoise_pair_c{$code}.txt onoise_spectrum
   destroy all
 
-  noise v(gmean) ict dec 10 1k 1g 1
+  noise v(gmean) ict dec 10 1 1g 1
   setplot previous
   write phasenoise_gate_c{$code}.raw
   destroy all
 
-  noise v(xdut.ct) ict dec 10 1k 1g 1
+  noise v(xdut.ct) ict dec 10 1 1g 1
   setplot previous
   write phasenoise_tap_c{$code}.raw
   destroy all

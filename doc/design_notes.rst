@@ -73,8 +73,8 @@ quotes.
        model with the non-quasi-static channel turned on gave a Q of 3 to 12 at
        L = 1 um
      - fine capacitors at L = 0.3 um, a Q of 23 or more by that check. The
-       check was a hand run outside the repository; the benches use the kit's
-       model as it is, so the fine loss in gneg is optimistic
+       gneg bench now runs the fine capacitors on the kit's card with that
+       switch on (section 3), so the row gm_margin counts their loss
    * - bank plate nets named b1 and b2 shorted to the b1 and b2 ports
      - xschem joins equal labels
      - plates renamed plate_pN and plate_nN
@@ -246,6 +246,24 @@ offset is the measure of settling and not the drift.
      - gm per device is near its weak-inversion limit at 125 C, so width gains
        less than current
      - pair widened to 140 um per side: 2.68 at ss_hot
+   * - gm_margin 2.56 at ss_hot, code 7, on the extracted core with the fine
+       capacitors' channel loss counted (gneg 10.26 mS against the plan's
+       10.5 mS)
+     - the non-quasi-static loss of the fine capacitors and the extraction's
+       capacitance, which lowers the start frequency and the tank's Rp
+     - pair widened to 160 um per side (40 fingers of 2 um in each half):
+       2.68 at ss_hot with gneg 10.73 mS (``signoff sim signoff/lomvco.toml
+       gneg --corner ss_hot`` before the CI run)
+   * - on the extracted core the bands spanned 4.556 GHz (ff_cold) to
+       5.740 GHz (ss_hot), 244 MHz of margin at the bottom and 140 MHz at the
+       top
+     - the padding was set on the schematic with its wire estimates, before
+       the drawn wiring and the merged devices were known
+     - padding cut from 3.9 um to 2.9 um a side, the smallest that holds a
+       TopVia2 with the layout's 0.94 um enclosure; with the wider pair the
+       bands span 4.542 to 5.743 GHz (``signoff sim`` band at ff_cold and
+       ss_hot before the CI run; the README gives the CI figures). A smaller
+       cap of 2.4 um stopped the layout script with no room for its TopVia2
 
 1.5 Benches
 -----------
@@ -268,6 +286,27 @@ offset is the measure of settling and not the drift.
    * - the step-time parser raised a plain ValueError on a garbled line
      - float conversion outside the error check, found by its own test
      - conversion errors are raised as MeasurementError
+   * - tailnoise would have found no tail devices on the extracted core
+     - it chose them by the schematic's instance path, which the flat
+       extraction renumbers
+     - chosen from ngspice's expanded listing by their connections, failing
+       when none is found (section 3)
+   * - the kit's rfmode = 1 card gave 7.5 mS of tank loss in gneg
+     - that card adds the gate and substrate networks of an RF layout, which
+       the fine capacitors do not have
+     - the plain card with the PSP model's non-quasi-static switch on
+   * - band probed the bank's gates and plates as xdut.xcore.xbank.on0 and
+       found nothing on the extracted core
+     - a flat extraction names an inner net by its flattened path,
+       xbank_on0
+     - band probes xdut.xcore.xbank_on0 and xdut.xcore.xbank_plate_p1 to
+       _n7, which the layout labels in the top cell
+   * - the bank's plate nets came out of the extraction as plate_p2 in one
+       run and xbank_plate_p2 in another
+     - netgen cannot tell interchangeable units apart, so the matched name
+       follows the order of the match
+     - ``make extracted`` renames plate_pN and plate_nN to their schematic
+       names and prints how many it renamed
 
 2. Budgets not met
 ==================
@@ -333,10 +372,57 @@ by a bench current source at the tank nodes, reached through their flattened
 names (xdut.p, xdut.n), so the IP keeps its ports. The gneg and phasenoise
 benches probe the same nodes with an AC current.
 
+The band, tuneport and phasenoise benches drive vtune through 50 ohm in place
+of the rig's 10 kohm and start the fine gates 100 mV above vtune; band and
+phasenoise read 16 to 20 ns and 14 to 20 ns. Settling is judged by its cause:
+band prints, for every point, the offset of each fine gate's mean over the
+read window from vtune (the project's row gate_offset holds it at 4 mV) and
+the drift between its last two windows. The drift reaches tens of ppm with the
+gates within 1 mV of vtune, because the local tuning slope reaches 1.2 GHz/V
+at vtune = 0.2 V, so the drift is printed and not judged.
+
 The tailnoise bench reads the noise of the tail's own devices at ct from the
-device contributions of ``.noise``, selected by the instance path of the tail.
-Once the core is extracted its device names change, and that selection must
-follow them.
+device contributions of ``.noise``. It takes those devices from ngspice's
+expanded listing (``listing e``, written by the deck), by their connections:
+every PMOS with its source on vdd and its drain on the tap, and every MOS that
+touches their gate nets (``lomvco_meas.netlist.tail_devices``). The extracted
+core is flat and renumbers its devices, so an instance path does not follow
+it. The bench fails when no such device is found, and prints how many it took
+in each copy (tail_devices_filter and tail_devices_bare).
+
+The gneg bench is a command bench (``benches/gneg.py``). It writes a copy of
+the kit's lv NMOS card with the PSP model's non-quasi-static switch on
+(swnqs = 5, five collocation points), wraps it in a subcircuit of its own and
+gives it to the fine capacitors' NMOS alone, so that their channel loss is
+counted in the tank. The kit's rfmode = 1 card was tried first and not kept:
+it adds the gate and substrate networks of the kit's RF layout, which gave
+7.5 mS of tank loss for devices that are not drawn that way. The switch adds
+about 0.03 mS at tt, code 7, vtune 1.0 V, on the whole tank.
+
+The phasenoise bench prints its estimate by term, each an estimate:
+
+- core_dbc, the core's white floor: Leeson's formula with the pair's drain
+  noise from ``.noise`` of a copy of the pair held at the tank's common mode,
+  the tank's Rp and Q from the differential AC probe, and the swing of a
+  settled transient;
+- tune_dbc, the gate resistors' FM term: the noise that the devices of the
+  fine cell (chiefly its two gate resistors) put on the mean of the two fine
+  gates (a noiseless controlled source), from ``.noise``, times Kvco measured at
+  the two settled transients of vtune 0.575 and 0.625 V. The noise of the
+  bench's own 50 ohm vtune source is left out and printed as source_dbc;
+- tail_flicker_dbc and tail_white_dbc: the tail's noise current into ct at
+  1 MHz from ``.noise`` (an AC current input at ct, with the tail's devices
+  chosen as in tailnoise, split into the flicker and white parts by ngspice's
+  per-device terms), times the pushing measured from two settled transients
+  with the reference current 2 % above and below 300 uA;
+- pn_1mhz_dbc, the sum of these terms at 1 MHz, and corner_hz, the offset
+  where the tail's flicker term (1/f cubed) meets the sum of the 1/f-squared
+  terms.
+
+The pushing is a small difference: about 0.4 MHz between the two runs at
+code 4, against drifts of about 45 ppm (0.2 MHz) within each run, which both
+runs share since they start alike. The tail term is therefore known to
+several dB only; it lies more than 10 dB under the sum at codes 4 and 0.
 
 4. Core layout
 ==============
@@ -350,11 +436,13 @@ CPAD2) or of a unit is one line. The picture
 ``layout/lomvco_core_png.py`` (``make doc/img/lomvco_core_layout.png``). The
 inductor stays outside and lands on p, n and ct at the top edge.
 
-The figures of this section come from ``signoff run
-signoff/lomvco_core.toml`` on 2026-12-23 (SIGNOFF PASS), with the route
-resistances printed by ``make layout`` in the same tree. The wiring of each
-node was summed from the extracted netlist that run simulated
-(``build/signoff/lomvco_core/netlists/lomvco_core.spice``).
+The figures of sections 4.1 and 4.2 come from ``signoff run
+signoff/lomvco_core.toml`` in the clean-clone CI run that the README names
+(SIGNOFF PASS), for the layout with the 160 um pair and 2.9 um padding, with
+the route resistances printed by ``make layout`` in the same run. The wiring
+of each node was summed from the merged extraction that run simulated
+(``build/extracted/lomvco_core_merged.spice``, whose wiring capacitors are
+Magic's). Section 4.3 records earlier layouts.
 
 4.1 Floorplan
 -------------
@@ -440,8 +528,8 @@ capacitors attach at the outer end of the landing edge.
      - n
    * - route to the pair
      - 0.05 ohm
-     - 0.328 ohm
-     - 0.320 ohm
+     - 0.325 ohm
+     - 0.322 ohm
    * - route to the bank
      - 0.05 ohm
      - 0.041 ohm
@@ -451,19 +539,20 @@ capacitors attach at the outer end of the landing edge.
      - 0.019 ohm
      - 0.019 ohm
    * - wiring on the node
-     - 120 fF
-     - 100.7 fF
-     - 101.8 fF
+     - 120 fF (100 fF beyond the schematic's 20 fF estimate)
+     - 107.3 fF
+     - 108.6 fF
    * - of which p to n
      - included above
-     - 13.9 fF
-     - 13.9 fF
+     - 15.4 fF
+     - 15.4 fF
 
 Each bank plate carries 27 to 38 fF of wiring, of which 12.6 fF couples it to
 the other plate of its unit, mostly inside the switch. The extraction gives
-1843 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
-29161 um2 (lomvco_core.area_um2, budget 30000 um2). The function row on the
-extracted core gave the figures below.
+1855 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
+29161 um2 (lomvco_core.area_um2, budget 30000 um2); the wider pair fits the
+rows that the 140 um pair left. The function row on the extracted core gave
+the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -474,33 +563,46 @@ extracted core gave the figures below.
      - amp_in_v
      - f_ghz
    * - tt
-     - 0.513 V
-     - 0.964 V
-     - 4.639
+     - 0.514 V
+     - 0.984 V
+     - 4.828
    * - ss_cold
-     - 0.469 V
-     - 0.968 V
-     - 4.625
+     - 0.473 V
+     - 0.996 V
+     - 4.814
    * - ss_hot
-     - 0.466 V
-     - 0.904 V
-     - 4.573
+     - 0.470 V
+     - 0.929 V
+     - 4.764
    * - ff_cold
-     - 0.539 V
-     - 1.000 V
-     - 4.693
+     - 0.540 V
+     - 1.014 V
+     - 4.881
 
 The route to the pair misses its budget. The far device of each rail sits
 across the axis, about 20 um of 2.5 um Metal3 from the lift under its own
-trunk, and each Via3 and Via4 counts 9 ohm in the kit's file. The pair's
-branch carries the pair's own capacitance and switching current, not the
-bank's, so this resistance costs far less loss than the same figure on the
-bank's route.
+trunk, and each Via3 and Via4 counts 9 ohm in the kit's file. A resistance in
+series with a device of negative conductance does not add tank loss as it
+does in series with a capacitor: with 0.33 ohm put in series with each pair
+device of the merged extraction, the gneg ratio at tt rose from 3.307 to
+3.333 (``signoff sim`` of the gneg deck in a scratch folder, 140 um pair).
+The 0.05 ohm budget is therefore held for the routes that carry the tank's
+capacitance, the bank's and the fine capacitors', which meet it, and the
+pair's route is printed.
 
 Magic extracts every finger as a device of its own (543 MOS in the core
-against 110 in the schematic), and the function bench took 16 to 20 ms a step
-on the extracted core, against about 2 ms on the schematic in the first
-circuit's CI run.
+against 110 in the schematic). Finger by finger, the function bench took 16 to
+20 ms a step, against about 2 ms on the schematic in the first circuit's CI
+run, and the kit's model counts its per-device fringe capacitance once a
+finger: 70 single 2 um fingers gave 171 fF of gate capacitance where the same
+device as one instance of 70 fingers gives 116 fF, 47 % more. ``make
+extracted`` therefore merges the fingers of each device into the kit's
+multi-finger form (``scripts/merge_fingers.py``: same terminals, kind and
+length; widths, finger counts and junction areas and perimeters summed) and
+keeps every wiring capacitor as Magic gave it. Both configurations simulate
+that netlist (``extracted`` in their ``[[cell]]`` entries), which signoff
+holds to the schematic. The merged core simulates at 2.3 to 3.4 ms a step
+inside the whole VCO.
 
 4.3 Top band with the drawn core
 --------------------------------
