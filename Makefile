@@ -122,8 +122,15 @@ build/netlist/lomvco_core_lvs.spice: $(CORE_LEAVES) spice/lomvco_core.spice
 # rename gives them the flattened schematic name that the benches probe.
 extracted: build/extracted/lomvco_core_merged.spice
 
-build/extracted/lomvco_core_merged.spice: build/gds/lomvco_core.gds build/netlist/lomvco_core_lvs.spice scripts/merge_fingers.py
-	signoff extract signoff/lomvco_core.toml lomvco_core
+# signoff extract checks a configuration's own extracted netlist against the
+# layout, so Magic's extraction is made through a copy of the core's
+# configuration without its [[cell]] entry, which names the merged netlist.
+build/extracted/lomvco_core_merged.spice: build/gds/lomvco_core.gds build/netlist/lomvco_core_lvs.spice \
+                                          scripts/merge_fingers.py signoff/lomvco_core.toml
+	@mkdir -p build/extracted
+	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/lomvco_core.toml > build/extract_core.toml
+	@! grep -q '^extracted' build/extract_core.toml || { echo "extract_core.toml still names an extraction"; exit 1; }
+	signoff extract build/extract_core.toml lomvco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lomvco_core.spice $@ \
 	    --rename 'plate_([pn][0-9])' 'xbank_plate_\1'
 

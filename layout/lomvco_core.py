@@ -22,8 +22,6 @@ TAIL_IBUF  = 2
 TAIL_DUMMY = 1         # at each end of each tail row
 FILTER_CAP = dict(w=36.5, l=36.5)
 BANK_CAP   = dict(w=9.7, l=9.7)
-CPAD1      = dict(w=2.9, l=2.9)
-CPAD2      = dict(w=2.9, l=2.9)
 BANK_SW    = dict(w=90.0, l=0.13, ng=30)
 BANK_PD    = dict(w=1.0, l=0.13, ng=1)
 BANK_RES   = dict(w=0.5, l=47.45, b=3)    # four legs, 192 um of body in all
@@ -31,7 +29,7 @@ INV_P      = dict(w=2.0, l=0.13, ng=1)
 INV_N      = dict(w=1.0, l=0.13, ng=1)
 
 # (outer, inner) slot of each bank row, top to bottom; bits interleaved so each
-# bit's centroid is central, and the padding takes the last inner slot
+# bit's centroid is central; the last inner slot stays empty (no padding)
 BANK_SLOTS = [(4, 2), (5, 1), (6, 3), (7, None)]
 BANK_BIT   = {1: "on0", 2: "on1", 3: "on1", 4: "on2", 5: "on2", 6: "on2", 7: "on2"}
 
@@ -500,27 +498,6 @@ def small(entry):
     return Device(name, kind, w, l, ng, drain, gate, source)
 
 
-def padding(drawing, core, slot_x, middle, plate):
-    """Inner slots of the last bank row: CPAD1 (top plate p) and CPAD2 (top plate n).
-
-    Each bottom plate crosses to the other trunk on Metal5, CPAD1's above the
-    middle of the row and CPAD2's below it, so the two tabs never meet.
-    """
-    for side, size, shift in (("p", CPAD1, 2.7), ("n", CPAD2, -2.7)):
-        other = "n" if side == "p" else "p"
-        left = slot_x[side]["inner"]
-        centre_y = middle + shift
-        mim_x = left + (plate - size["w"]) / 2
-        drawing.place(drawing.pcell("cmim", w=size["w"], l=size["l"]), mim_x, centre_y - size["l"] / 2)
-        drawing.cuts("TV2", mim_x + 0.94, centre_y - size["l"] / 2 + 0.94, mim_x + size["w"] - 0.94, centre_y + size["l"] / 2 - 0.94)
-        lift = slot_x[other]["inner"] + 1.0, slot_x[other]["inner"] + plate - 1.0
-        edge = mim_x + size["w"] + 0.6 if side == "p" else mim_x - 0.6
-        drawing.box("M5", min(edge, lift[0]), centre_y - 0.5, max(edge, lift[1]), centre_y + 0.5)
-        drawing.cuts("TV1", lift[0] + 0.42, centre_y - 0.4, lift[1] - 0.42, centre_y + 0.4)
-        drawing.box("TM1", lift[0], centre_y - 1.0, lift[1], centre_y + 1.0)
-        drawing.cuts("TV2", lift[0] + 0.5, centre_y - 0.5, lift[1] - 0.5, centre_y + 0.5)
-
-
 def bias_resistors(drawing, core, plate_rails, bottom):
     """The fourteen rppd, folded, under the cap columns of their own side.
 
@@ -668,8 +645,6 @@ def build(drawing):
                 edge = BANK_CAP["w"] - 0.94
                 count = drawing.cuts("TV2", mim_x + 0.94, middle - BANK_CAP["l"] / 2 + 0.94, mim_x + edge, middle + BANK_CAP["l"] / 2 - 0.94)
                 core.route.setdefault(f"{side}_bank", []).append((middle, count))
-        if None in units:
-            padding(drawing, core, slot_x, middle, plate)
         # plate rails never leave the bank: the switch, the stack under the cap
         # and the resistor's riser are all they join
         core.connect(rails, lifted=plates)

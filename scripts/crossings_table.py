@@ -66,10 +66,17 @@ class CrossingLog:
     source: str = ""
 
 
+_MORE = re.compile(r" and \d+ more$")
+
+
 def parse_figures(body, where="figures"):
-    """The 'name=value' list of a bench line, as {name: (least, greatest)}; 'none' maps to None."""
+    """The 'name=value' list of a bench line, as {name: (least, greatest)}; 'none' maps to None.
+
+    signoff sim cuts a long list after some figures and ends it with 'and N more';
+    the figures before the cut are read, and a figure after it is missing.
+    """
     figures = {}
-    for token in body.split(", "):
+    for token in _MORE.sub("", body).split(", "):
         match = _FIGURE.match(token)
         if not match:
             raise MeasurementError(f"{where}: cannot read {token!r}")

@@ -41,6 +41,16 @@ def test_figures_single_range_and_none():
     assert figures["f"] is None
 
 
+def test_cut_figure_list_keeps_the_figures_before_the_cut():
+    figures = parse_figures("f_c0_v02_ghz=5.7771, amp_in_v=0.85768..1.0308, "
+                            "drift_c3_v02_ppm=-199.5 and 57 more")
+
+    assert figures["f_c0_v02_ghz"] == (5.7771, 5.7771)
+    assert figures["drift_c3_v02_ppm"] == (-199.5, -199.5)
+    assert "and" not in "".join(figures)
+    assert len(figures) == 3
+
+
 def test_negative_figures_keep_their_sign():
     figures = parse_figures("ic_minus_mv=-0.89903, gpair_res=-0.013488..-0.0121")
 
@@ -49,7 +59,8 @@ def test_negative_figures_keep_their_sign():
 
 
 @pytest.mark.parametrize("body", ["ratio=3.6.1", "ratio 3.6", "ratio=", "ratio=3.6,amp=1",
-                                  "ratio=3.6, ratio=3.7"])
+                                  "ratio=3.6, ratio=3.7", "ratio=3.6 and more",
+                                  "ratio=3.6 and 5 more, amp=1"])
 def test_garbled_figures_fail(body):
     with pytest.raises(MeasurementError):
         parse_figures(body)

@@ -7,6 +7,7 @@ E {}
 T {lomvco_bank  3-bit switched cmim bank} 0 -760 0 0 0.4 0.4 {}
 T {code = 4 b2 + 2 b1 + b0, a high bit switches its units on (lower frequency)} 0 -720 0 0 0.25 0.25 {}
 T {off plates sit at ct through rppd, on plates are pulled to vss} 0 -695 0 0 0.25 0.25 {}
+T {no padding capacitor: the drawn wiring and devices of the extracted core place the bands, with the widest margins at the crossings without it} 0 -670 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -640 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} 0 -610 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} 0 -580 0 0 {name=p3 lab=b2}
@@ -698,22 +699,3 @@ m=1
 }
 C {devices/lab_pin.sym} 2620 290 0 1 {name=l187 lab=ct}
 C {devices/lab_pin.sym} 2620 350 0 1 {name=l188 lab=plate_n7}
-T {padding, two cmim flipped so each tank node sees one bottom plate; 2.9 um each, the smallest that holds a TopVia2 with the 0.94 um enclosure that the layout draws, since the extracted core keeps more margin at the low band end than at the top} 2400 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CPAD1
-model=cap_cmim
-w=2.9u
-l=2.9u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2400 -330 0 1 {name=lpad1 lab=p}
-C {devices/lab_pin.sym} 2400 -270 0 1 {name=lpad2 lab=n}
-C {sg13g2_pr/cap_cmim.sym} 2600 -300 0 0 {name=CPAD2
-model=cap_cmim
-w=2.9u
-l=2.9u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2600 -330 0 1 {name=lpad3 lab=n}
-C {devices/lab_pin.sym} 2600 -270 0 1 {name=lpad4 lab=p}
