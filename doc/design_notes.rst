@@ -5,13 +5,16 @@ lomvco design notes
 1. Design failures
 ==================
 
-Each failure found while building the first circuit is listed with its cause
-and the fix. Block figures quoted here come from hand runs of single leaves at
-the four corners of the sign-off set, outside the repository. Figures of the
-whole VCO before a fix come from hand runs of the benches under ``benches/``
-on that earlier circuit; figures after a fix, and those of section 2, come
-from the ``.ci/run`` run in a fresh clone on 2026-12-23 that the README
-quotes.
+Each failure found while building the circuit is listed with its cause and
+the fix. Block figures of the first circuit come from scratch runs of single
+leaves at the four corners of the sign-off set, outside the repository.
+Figures of the whole VCO before a fix come from ``signoff sim`` runs of the
+benches under ``benches/`` on that earlier circuit, in scratch folders.
+Figures after a fix of the first circuit (schematic core) come from the
+``.ci/run`` run in a fresh clone that the README of that release quoted
+(commit fb8b01c); figures after a fix of the drawn core, and those of
+section 2, come from the ``.ci/run`` run in a fresh clone that this README
+quotes, unless a row names another run.
 
 1.1 Tail
 --------
@@ -120,8 +123,8 @@ period, takes Kvco from the settled points on either side of the step, reads
 the resistors' own dissipation against the tank swing for their load, and
 takes the noise of the mean of the two gates from ``.noise``. vtune is driven
 through 50 ohm in that bench, and that source's noise is left out of the FM
-term. The table below gives the figures of ``signoff sim signoff/lomvco.toml
-tuneport`` at each corner, on the schematic leaves.
+term. The table below gives the figures of the tuneport bench at each corner
+in the CI run that the README names, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -134,38 +137,38 @@ tuneport`` at each corner, on the schematic leaves.
      - ff_cold
      - Budget
    * - Kvco at 0.6 V, code 4 (MHz/V)
-     - TT_KVCO
-     - SC_KVCO
-     - SH_KVCO
-     - FC_KVCO
+     - -423
+     - -631
+     - -387
+     - -349
      -
    * - gate time constant (ns)
-     - TT_TAU
-     - SC_TAU
-     - SH_TAU
-     - FC_TAU
+     - 4.43
+     - 4.94
+     - 5.20
+     - 3.85
      - 16 or less
    * - load of the two resistors on the tank (mS)
-     - TT_LOAD
-     - SC_LOAD
-     - SH_LOAD
-     - FC_LOAD
+     - 0.127
+     - 0.134
+     - 0.123
+     - 0.125
      - 0.15 or less
    * - resistors' noise at the mean of the gates, 1 MHz (nV/rtHz)
-     - TT_NOISE
-     - SC_NOISE
-     - SH_NOISE
-     - FC_NOISE
+     - 3.85
+     - 3.54
+     - 4.69
+     - 3.21
      -
    * - FM term of the two resistors at 1 MHz (dBc/Hz, estimate)
-     - TT_FM
-     - SC_FM
-     - SH_FM
-     - FC_FM
+     - -118.8
+     - -116.0
+     - -117.8
+     - -122.0
      - -116 or less at tt
 
-The band bench gives the rest of the tune port at every corner, from
-``signoff sim signoff/lomvco.toml band``. The fine range is the tank
+The band bench gives the rest of the tune port at every corner, from the same
+run. The fine range is the tank
 capacitance swept from 0.2 to 1.0 V, taken from the two frequencies of each
 code with 1.2 nH, at the code where it is smallest. The gate peak at vtune =
 vdd is the highest of codes 0, 4 and 6 and is printed, not judged.
@@ -181,34 +184,34 @@ vdd is the highest of codes 0, 4 and 6 and is printed, not judged.
      - ff_cold
      - Limit
    * - fine range (fF)
-     - TT_RANGE
-     - SC_RANGE
-     - SH_RANGE
-     - FC_RANGE
+     - 110.6
+     - 134.2
+     - 109.1
+     - 104.1
      - 100 or more
    * - band_overlap (MHz)
-     - TT_OVER
-     - SC_OVER
-     - SH_OVER
-     - FC_OVER
+     - 183
+     - 220
+     - 161
+     - 186
      - 30 or more
    * - largest gate offset from vtune (mV)
-     - TT_OFF
-     - SC_OFF
-     - SH_OFF
-     - FC_OFF
+     - 0.83
+     - 1.04
+     - 1.30
+     - 0.57
      - 4 or less
    * - fine gate peak, vtune = vdd (V)
-     - TT_PEAK
-     - SC_PEAK
-     - SH_PEAK
-     - FC_PEAK
+     - 1.515
+     - 1.401
+     - 1.392
+     - 1.629
      -
    * - device_stress, vtune 0.2 to 1.0 V (V)
-     - TT_STRESS
-     - SC_STRESS
-     - SH_STRESS
-     - FC_STRESS
+     - 1.319
+     - 1.322
+     - 1.314
+     - 1.331
      - 1.5 or less
 
 The drift between the last two 4 ns windows stays printed for every point. It
@@ -262,8 +265,18 @@ offset is the measure of settling and not the drift.
      - padding cut from 3.9 um to 2.9 um a side, the smallest that holds a
        TopVia2 with the layout's 0.94 um enclosure; with the wider pair the
        bands span 4.542 to 5.743 GHz (``signoff sim`` band at ff_cold and
-       ss_hot before the CI run; the README gives the CI figures). A smaller
-       cap of 2.4 um stopped the layout script with no room for its TopVia2
+       ss_hot before the CI run). A smaller cap of 2.4 um stopped the layout
+       script with no room for its TopVia2
+   * - at the crossings (``make crossings``, 160 um pair, 2.9 um padding)
+       band_high fell to 5.622 GHz at ff_cold_wcs, 22 MHz of margin, while
+       band_low kept 171 MHz at ss_hot_bcs
+     - fast MOS with wcs capacitors at -40 C gives the most capacitance with
+       the top band's code; the padding spent margin the top needed
+     - padding removed from the bank (layout and schematic). With the two
+       caps left out of copies of both netlists, band runs gave 5.745 GHz at
+       ff_cold_wcs and 4.686 GHz at ss_hot_bcs (``signoff sim`` in scratch
+       folders); the README and ``doc/crossings.rst`` give the figures of the
+       drawn core without it
 
 1.5 Benches
 -----------
@@ -330,22 +343,34 @@ specification depends on these budgets alone.
        up; a sizing near 60 fF gives only 40 to 55 fF of range. The bands are
        centred by the bank padding instead, and the range holds 106 fF or
        more at every corner
+   * - fine range at the crossings
+     - 100 fF
+     - 82.0 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs (``make crossings``);
+       104.1 fF or more at the sign-off corners
+     - the range is smallest where fast MOS or 125 C meet bcs capacitors;
+       band_overlap holds there with 128 and 186 MHz. Listed in
+       ``signoff/pending``
    * - fine capacitor loss
      - 0.15 mS
-     - 0.13 to 0.22 mS by the channel-resistance check
-     - short channel taken for Q; the kit model alone reports 0.04 mS
+     - 0.13 to 0.22 mS by the first channel-resistance check; the kit's
+       non-quasi-static card adds about 0.03 mS to the whole tank at tt,
+       code 7, vtune 1.0 V
+     - short channel taken for Q; gneg counts that loss (section 3), and the
+       row gm_margin holds with it
    * - tail current
      - 3.4 and 4.6 mA at the worst source-drain voltage
-     - 4.24 mA at ss_cold and 4.51 mA at ss_hot with b2 high (gneg)
+     - 4.26 mA at ss_cold and 4.52 mA at ss_hot with b2 high (gneg)
      - sized for power and swing at tt; gm_margin still holds at both ss
        corners
    * - negative conductance at ss_hot, code 7
-     - 11 mS
-     - 10.3 mS against 3.84 mS of tank loss (gneg)
-     - the tank loss is lower than its 4.3 mS budget, so the ratio is 2.68
+     - 11 mS, later 10.5 mS
+     - 10.73 mS against 3.92 mS of tank loss (gneg, extracted core, fine
+       capacitors' channel loss counted)
+     - meets the later 10.5 mS with the pair at 160 um a side; the tank loss
+       is under its 4.3 mS budget, so the ratio is 2.74
    * - filter reduction
      - 9 dB
-     - 8.1 dB at ff_cold (tailnoise)
+     - 7.8 dB at ff_cold (tailnoise, extracted core)
      - the fine capacitors add common-mode capacitance at vtune 1.0 V, which
        lowers the tap's impedance; the row's 6 dB holds at every corner
    * - supply power
@@ -353,11 +378,14 @@ specification depends on these budgets alone.
      - 8.49 mW at tt, code 7 (power)
      - the buffer's ibuf is 200 uA and the tail 4.6 mA at tt; inside 10 mW
    * - phase noise, estimate
-     - -117 dBc/Hz
-     - -105.9 dBc/Hz (phasenoise)
-     - the estimate takes the noise factor (4.9) from the pair's small-signal
-       noise at the balanced operating point, where its gm is highest, and
-       the loaded Q is 8.9. It is an estimate in both cases
+     - -117 dBc/Hz for the core floor; later -111.8 dBc/Hz for the sum of
+       the terms at code 4
+     - core floor -116.6 dBc/Hz, sum -114.2 dBc/Hz at code 4 and
+       -112.6 dBc/Hz at code 0 (phasenoise)
+     - the core floor takes the noise factor (5.0) from the pair's
+       small-signal noise at the balanced operating point, where its gm is
+       highest, with a loaded Q of 8.7. The sum meets the later budget. Every
+       figure is an estimate
 
 3. Bench methods
 ================
@@ -421,8 +449,13 @@ The phasenoise bench prints its estimate by term, each an estimate:
 
 The pushing is a small difference: about 0.4 MHz between the two runs at
 code 4, against drifts of about 45 ppm (0.2 MHz) within each run, which both
-runs share since they start alike. The tail term is therefore known to
-several dB only; it lies more than 10 dB under the sum at codes 4 and 0.
+runs share since they start alike. At code 0 it came out as -0.23 MHz/mA
+with the bank's padding in place and +3.37 MHz/mA without it, so there it is
+near zero and its sign is not known. The tail term is therefore known to
+several dB only; in the CI run it lies more than 10 dB under the sum at codes
+4 and 0. The code 0 corner of -0.23 MHz/mA fell near 300 Hz, below the first
+noise sweep's 1 kHz, which made the corner search fail; the gate and tap
+noise runs now start at 1 Hz.
 
 4. Core layout
 ==============
@@ -430,15 +463,14 @@ several dB only; it lies more than 10 dB under the sum at codes 4 and 0.
 The core (pair, tail, filter and bank) is drawn by ``layout/lomvco_core.py``
 from the kit's PCells, and ``make layout`` writes
 ``build/gds/lomvco_core.gds``. Every device size sits in the table of
-constants at the top of the script, so a change of the bank padding (CPAD1,
-CPAD2) or of a unit is one line. The picture
+constants at the top of the script, so a change of a unit is one line. The picture
 ``doc/img/lomvco_core_layout.png`` is drawn from the GDS by
 ``layout/lomvco_core_png.py`` (``make doc/img/lomvco_core_layout.png``). The
 inductor stays outside and lands on p, n and ct at the top edge.
 
 The figures of sections 4.1 and 4.2 come from ``signoff run
 signoff/lomvco_core.toml`` in the clean-clone CI run that the README names
-(SIGNOFF PASS), for the layout with the 160 um pair and 2.9 um padding, with
+(SIGNOFF PASS), for the layout with the 160 um pair and no padding, with
 the route resistances printed by ``make layout`` in the same run. The wiring
 of each node was summed from the merged extraction that run simulated
 (``build/extracted/lomvco_core_merged.spice``, whose wiring capacitors are
@@ -467,7 +499,7 @@ filter. The blocks are placed from the top edge down as in the table below.
      - common centroid; drain and source stubs never run side by side, and
        the two lifts are mirror images
    * - bank
-     - four rows of two slots, units (4, 2), (5, 1), (6, 3) and (7, padding).
+     - four rows of two slots, units (4, 2), (5, 1), (6, 3) and (7, empty).
        CP caps lie under the p trunk, CN caps under the n trunk, the switches
        on the axis. plate_n leaves each switch downwards. The bias rppd are
        folded (b = 3, four legs of 47.45 um) under the cap columns of their
@@ -475,10 +507,6 @@ filter. The blocks are placed from the top edge down as in the table below.
        Plate rails never leave the bank
      - bits interleaved about the centre; a short trunk; little wiring on
        the plates, which sets the bank's off capacitance
-   * - padding
-     - CPAD1 and CPAD2 in the two inner slots of the last bank row, each
-       bottom plate crossing to the other trunk on Metal5
-     - the tank sees one bottom plate on each node
    * - logic
      - one NMOS row and one PMOS row with the bank inverters and the tail's
        switches, inverters and kick. The b2 gate switch sits in a well of its
@@ -540,16 +568,16 @@ capacitors attach at the outer end of the landing edge.
      - 0.019 ohm
    * - wiring on the node
      - 120 fF (100 fF beyond the schematic's 20 fF estimate)
-     - 107.3 fF
-     - 108.6 fF
+     - 100.2 fF
+     - 101.7 fF
    * - of which p to n
      - included above
-     - 15.4 fF
-     - 15.4 fF
+     - 13.7 fF
+     - 13.7 fF
 
 Each bank plate carries 27 to 38 fF of wiring, of which 12.6 fF couples it to
 the other plate of its unit, mostly inside the switch. The extraction gives
-1855 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
+1843 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
 29161 um2 (lomvco_core.area_um2, budget 30000 um2); the wider pair fits the
 rows that the 140 um pair left. The function row on the extracted core gave
 the figures below.
@@ -563,21 +591,21 @@ the figures below.
      - amp_in_v
      - f_ghz
    * - tt
-     - 0.514 V
-     - 0.984 V
-     - 4.828
+     - 0.515 V
+     - 0.995 V
+     - 4.912
    * - ss_cold
-     - 0.473 V
-     - 0.996 V
-     - 4.814
+     - 0.475 V
+     - 1.009 V
+     - 4.903
    * - ss_hot
-     - 0.470 V
-     - 0.929 V
-     - 4.764
+     - 0.472 V
+     - 0.942 V
+     - 4.851
    * - ff_cold
-     - 0.540 V
-     - 1.014 V
-     - 4.881
+     - 0.541 V
+     - 1.025 V
+     - 4.962
 
 The route to the pair misses its budget. The far device of each rail sits
 across the axis, about 20 um of 2.5 um Metal3 from the lift under its own
@@ -609,9 +637,10 @@ inside the whole VCO.
 
 The top band was checked with a copy of the function deck at code 0 and
 vtune 0.2 V at ff_cold (``signoff sim`` in a scratch folder, 10 ns read, not
-a row of this configuration). The table below gives the frequency as each
-part of the extraction is added, for an earlier layout whose plate rails ran
-to the channel, then for the final layout with and without the padding.
+a row of this configuration, on Magic's finger-by-finger extraction, before
+the pair was widened). The table below gives the frequency as each part of
+the extraction is added, for an earlier layout whose plate rails ran to the
+channel, then for a later layout with 3.9 um padding and without it.
 
 .. list-table::
    :header-rows: 1
@@ -627,13 +656,14 @@ to the channel, then for the final layout with and without the padding.
      - 5.653 GHz
    * - earlier layout, all wiring
      - 5.457 GHz
-   * - final layout
+   * - later layout, 3.9 um padding
      - 5.540 GHz
-   * - final layout without CPAD1 and CPAD2 (layout and schematic copies)
+   * - later layout without the padding (layout and schematic copies)
      - 5.738 GHz
 
-The drawn core takes the top band under its 5.6 GHz row with the padding in
-place. Of the 540 MHz lost in the earlier layout, the wiring on p and n took
+That layout took the top band under its 5.6 GHz row with the padding in
+place, on the finger-by-finger extraction; the merged extraction, the wider
+pair and the crossings then led to the bank without padding (section 1.4). Of the 540 MHz lost in the earlier layout, the wiring on p and n took
 257 MHz, the rest of the wiring (mostly on the bank plates) 196 MHz, and the
 extracted devices 87 MHz.
 

@@ -170,7 +170,8 @@ come from the runs that the README's table names.
      - serious
      - gate resistors of about 1.8 kohm (rppd 2 um x 13.6 um), coupling cmim
        32 um x 32 um and NMOS 254 um for a coupling ratio near 0.68, so that
-       the load stays under 0.15 mS; bands re-centred with the bank padding
+       the load stays under 0.15 mS; bands re-centred on the extracted core
+       by the bank's padding, which in the end was removed
      - bench tuneport (50 mV step at 0.6 V, vtune from 50 ohm) with the
        project's rows tune_tau (16 ns), tune_load (0.15 mS) and tune_fm
        (-116 dBc/Hz at tt); band prints Kvco at every code, row fine_range
@@ -232,8 +233,8 @@ come from the runs that the README's table names.
        that the drawn wiring adds
      - minor
      - wiring on p and n budgeted at 100 fF a node beyond the schematic's
-       20 fF estimate, and the bands re-centred on the extracted core with the
-       padding
+       20 fF estimate, and the bands re-centred on the extracted core and its
+       crossings by removing the bank's padding
      - band_high and band_low on the extracted core at every corner; the
        wiring of each node is given in the design notes (section 4.2), the
        whole core's as lomvco_core.wiring_fF

@@ -2,7 +2,11 @@
 
 lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on IHP SG13G2 for the clock of a chip-to-chip SerDes. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). An NMOS cross-coupled pair restores the loss of a 1.2 nH center-tapped tank, a PMOS current source feeds the center tap, and an 8 pF MIM capacitor at that node shorts the tail's noise at twice the oscillation frequency so that it is not upconverted into phase noise. A 3-bit MIM bank selects one of eight bands, two MOS capacitors tune within a band from `vtune`, and an AC-coupled CML buffer drives the divider input.
 
-This release is the first circuit: every block is on transistors at schematic level and the whole VCO runs in every bench. The core is not drawn yet, and the Verilog-A model is not written yet.
+This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). The Verilog-A model is not written yet.
+
+![Core layout](doc/img/lomvco_core_layout.png)
+
+The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_core_png.py`: the pair at the top, the bank below it, the tail's switches and logic, the tail array and the 8 pF filter at the bottom.
 
 ## 1. Block diagram
 
@@ -14,7 +18,7 @@ This release is the first circuit: every block is on transistors at schematic le
                        ibuf                        [ inductor 1.2 nH, center tap at ct ]
                         |                             |                          |
                         |              p -------------+--------------------------+------------- n
-                        |              |   [ pair: cross-coupled NMOS, 2 x 140 um ]            |
+                        |              |   [ pair: cross-coupled NMOS, 2 x 160 um ]            |
                         |              |   [ bank: 7 cmim units p to n, b2 b1 b0, off plates at ct ]
                         |              |   [ fine: MOS capacitors, AC-coupled, vtune ]         |
                         +--------------+---[ buffer: AC-coupled CML, 1.6 mA ]------------------+
@@ -22,7 +26,7 @@ This release is the first circuit: every block is on transistors at schematic le
                                                    outp         outn  --> divider input
 ```
 
-The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`). The top level (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz).
+The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The top level (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads.
 
 ## 2. Ports
 
@@ -39,48 +43,80 @@ The macro has the following ports.
 
 ## 3. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the schematic netlists with estimated wire loads, from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of this release on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not built). No figure comes from an extracted layout or from the model yet.
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of this release on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not built). In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
 
-| Row            | Limit             | Worst        | Corner       | Source    |
-|----------------|-------------------|--------------|--------------|-----------|
-| band_low       | 4.8 GHz or less   | 4.564 GHz    | ff_cold      | schematic |
-| band_high      | 5.6 GHz or more   | 6.017 GHz    | ff_cold      | schematic |
-| band_overlap   | 30 MHz or more    | 167 MHz      | ss_hot       | schematic |
-| startup        | 100 ns or less    | 8.8 ns       | ss_hot       | schematic |
-| settle         | 2 % or less       | 0.034 %      | ss_hot       | schematic |
-| amplitude      | 0.4 to 1.3 V      | 0.834 to 1.107 V | all      | schematic |
-| gm_margin      | 2.5 or more       | 2.68         | ss_hot       | schematic |
-| tail_filter    | 6 dB or more      | 8.1 dB       | ff_cold      | schematic |
-| imbalance      | 3 % or less       | 0.89 %       | tt sample 6  | schematic |
-| power          | 10 mW or less     | 8.49 mW      | tt           | schematic |
-| function_tt    | 0.3 V or more     | 0.524 V      | tt           | schematic |
-| function       | 0.3 V or more     | 0.482 V      | ss_hot       | schematic |
-| model          | 1 % or less       | not built    |              |           |
-| phase_noise    | -110 dBc/Hz (stretch) | -105.9 dBc/Hz, estimate, missed | tt | schematic |
-| flicker_corner | 1 MHz (stretch)   | 11.8 MHz, estimate, missed | tt | schematic |
-| core_area      | reported          | not drawn    |              |           |
+| Row            | Limit             | Worst        | Corner       | Source         |
+|----------------|-------------------|--------------|--------------|----------------|
+| band_low       | 4.8 GHz or less   | 4.607 GHz    | ff_cold      | extracted core |
+| band_high      | 5.6 GHz or more   | 5.896 GHz    | ss_hot       | extracted core |
+| band_overlap   | 30 MHz or more    | 161 MHz      | ss_hot       | extracted core |
+| startup        | 100 ns or less    | 8.1 ns       | ss_hot       | extracted core |
+| settle         | 2 % or less       | 0.028 %      | ss_hot       | extracted core |
+| amplitude      | 0.4 to 1.3 V      | 0.806 to 1.069 V | ss_hot, ff_cold | extracted core |
+| gm_margin      | 2.5 or more       | 2.74         | ss_hot       | extracted core |
+| tail_filter    | 6 dB or more      | 7.8 dB       | ff_cold      | extracted core |
+| imbalance      | 3 % or less       | 1.05 %       | tt sample 23 | extracted core |
+| power          | 10 mW or less     | 8.49 mW      | tt           | extracted core |
+| function_tt    | 0.3 V or more     | 0.515 V      | tt           | extracted core |
+| function       | 0.3 V or more     | 0.472 V      | ss_hot       | extracted core |
+| model          | 1 % or less       | not built    |              |                |
+| phase_noise    | -110 dBc/Hz (stretch) | -114.2 dBc/Hz, estimate | tt | extracted core |
+| flicker_corner | 1 MHz (stretch)   | 77 kHz, estimate | tt       | extracted core |
+| core_area      | reported          | 29161 um2    | bounding box | layout         |
 
-The project adds two rows of its own, from the same run.
+The project adds rows of its own, from the same run. The tune port's rows hold the budgets of the gate bias (design review, finding C1), and gate_offset holds the settling of every band run (finding C2).
 
-| Row           | Limit          | Worst   | Corner  | Source    |
-|---------------|----------------|---------|---------|-----------|
-| device_stress | 1.5 V or less  | 1.33 V  | ff_cold | schematic |
-| start_phase   | 0.9 or more    | 1.000   | tt      | schematic |
+| Row           | Limit              | Worst        | Corner  | Source         |
+|---------------|--------------------|--------------|---------|----------------|
+| device_stress | 1.5 V or less      | 1.33 V       | ff_cold | extracted core |
+| start_phase   | 0.9 or more        | 0.991        | ss_cold | extracted core |
+| gate_offset   | 4 mV or less       | 1.30 mV      | ss_hot  | extracted core |
+| fine_range    | 100 fF or more     | 104.1 fF     | ff_cold | extracted core |
+| tune_tau      | 16 ns or less      | 5.2 ns       | ss_hot  | extracted core |
+| tune_load     | 0.15 mS or less    | 0.134 mS     | ss_cold | extracted core |
+| tune_fm       | -116 dBc/Hz or less, tt | -118.8 dBc/Hz, estimate | tt | extracted core |
 
-The same run took 273 s of wall time for the whole of `.ci/run` on 8 cores. Its transient benches took 0.98 million steps at 1.9 to 2.1 ms a step (step_us and steps in each bench's output).
+Kvco at the two tune ends (band, same run) runs from -596 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
+
+The phase-noise estimate is a sum of terms, each an estimate from `.noise` and settled transients (phasenoise at tt, same run; design notes, section 3):
+
+| Term at 1 MHz                  | Code 4          | Code 0          |
+|--------------------------------|-----------------|-----------------|
+| core white floor (Leeson)      | -116.6 dBc/Hz   | -115.2 dBc/Hz   |
+| tune resistors' FM             | -118.9 dBc/Hz   | -116.6 dBc/Hz   |
+| tail flicker by pushing        | -125.7 dBc/Hz   | -125.3 dBc/Hz   |
+| tail white by pushing          | -133.8 dBc/Hz   | -133.5 dBc/Hz   |
+| sum                            | -114.2 dBc/Hz   | -112.6 dBc/Hz   |
+| 1/f-cubed corner               | 77 kHz          | 57 kHz          |
+| Kvco at 0.6 V                  | -416 MHz/V      | -540 MHz/V      |
+| pushing by tail current        | -2.46 MHz/mA    | +3.37 MHz/mA    |
+
+The noise of the bench's own 50 ohm vtune source (-131.4 dBc/Hz at code 4) is left out of the sum. The pushing is a difference of about 0.5 MHz between two settled runs, and at code 0 its sign has changed between layouts, so the tail terms are known to a few dB only.
+
+The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, and the row function on the extracted core at the four corners, worst 0.472 V at ss_hot), has an area of 29161 um2 and 1843 fF of wiring over all its nets (lomvco_core.wiring_fF). The wiring on p and n is 100 and 102 fF, against 120 fF (100 fF beyond the schematic's 20 fF estimate). `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.325 ohm to the pair, which misses it and stands in `signoff/pending` with its reason.
+
+The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) are run by `make crossings`, outside CI, on the same netlists; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.767 GHz at ff_cold_wcs, least overlap 128 MHz at ff_hot_lv). The project's fine_range misses at two of them (82.0 fF at ff_hot_lv, 98.7 fF at ss_hot_bcs) and stands in `signoff/pending`; power, a row of tt alone, reads 10.27 mW at ff_cold_wcs.
+
+CI_TIME
 
 ## 4. Use
 
-The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner and holds each figure to the specification), ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
+The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and holds each figure to the specification), ngspice 45, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
 
-Two commands do all the set-up on a fresh machine (the Python packages of `requirements.txt` and the netlists from the xschem leaves):
+Two commands do all the set-up on a fresh machine (the Python packages of `requirements.txt`, the netlists from the xschem leaves, the core's GDS and its extraction):
 
 ```
 make vco     # the whole VCO at tt: prints f_ghz, amp_in_v (tank) and supply_mw
 make test    # pytest on the measurements, then signoff run on every configuration
 ```
 
-`.ci/run` calls `make test`. `signoff sim signoff/lomvco.toml BENCH --corner tt` runs one bench at one corner while designing.
+`.ci/run` calls `make test`. `signoff sim signoff/lomvco.toml BENCH --corner tt` runs one bench at one corner while designing. Other targets:
+
+```
+make layout      # build/gds/lomvco_core.gds from layout/lomvco_core.py; prints the route resistances
+make extracted   # Magic's extraction through signoff, with each device's fingers merged
+make crossings   # the short benches at the four crossings, outside CI; writes doc/crossings.rst
+```
 
 ## 5. Repository
 
@@ -89,7 +125,10 @@ make test    # pytest on the measurements, then signoff run on every configurati
 | `xschem/`           | leaf schematics: pair, tail, filter, bank, fine, buffer          |
 | `spice/`            | core, top level and inductor model                              |
 | `benches/`          | ngspice benches and their Python post scripts; `lib/` holds the bench surroundings and the divider input |
-| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, Leeson estimate) |
-| `tests/`            | pytest tests of the measurement code; `cases/` holds their inputs |
+| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, Leeson estimate, netlist and deck edits) |
+| `tests/`            | pytest tests of the measurement code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/`          | sign-off configuration, the locked limits and the pending list  |
-| `doc/`              | design notes and the design review table                        |
+| `layout/`           | KLayout scripts: the core layout and its picture                |
+| `scripts/`          | finger merge of the extraction, crossings table                 |
+| `crossings/`        | configuration of the crossings, outside CI                      |
+| `doc/`              | design notes, design review table, crossings table, layout picture |
