@@ -4,10 +4,6 @@ lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on IHP
 
 This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). The Verilog-A model is not written yet.
 
-![Core layout](doc/img/lomvco_core_layout.png)
-
-The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_core_png.py`: the pair at the top, the bank below it, the tail's switches and logic, the tail array and the 8 pF filter at the bottom.
-
 ## 1. Block diagram
 
 ```
@@ -28,22 +24,9 @@ The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_c
 
 The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The top level (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads.
 
-## 2. Ports
+## 2. Results
 
-The macro has the following ports.
-
-| Port       | Direction | Level                          | Function                                         |
-|------------|-----------|--------------------------------|--------------------------------------------------|
-| vdd, vss   | supply    | 1.08 to 1.32 V                 | one supply for every block                       |
-| ibias      | input     | 300 uA, drawn out of the pin   | reference for the tail and buffer mirrors        |
-| en         | input     | CMOS                           | high runs the VCO, low turns tail and buffer off |
-| b2 b1 b0   | input     | CMOS                           | band code, 0 the highest band, 7 the lowest      |
-| vtune      | input     | 0.2 to 1.0 V                   | fine tune, frequency falls as vtune rises        |
-| outp, outn | output    | CML                            | buffered clock to the divider input              |
-
-## 3. Results
-
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of this release on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not built). In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit ab3839d, with an empty HOME, on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not built). In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
@@ -95,9 +78,26 @@ The noise of the bench's own 50 ohm vtune source (-131.4 dBc/Hz at code 4) is le
 
 The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, and the row function on the extracted core at the four corners, worst 0.472 V at ss_hot), has an area of 29161 um2 and 1843 fF of wiring over all its nets (lomvco_core.wiring_fF). The wiring on p and n is 100 and 102 fF, against 120 fF (100 fF beyond the schematic's 20 fF estimate). `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.325 ohm to the pair, which misses it and stands in `signoff/pending` with its reason.
 
+![Core layout](doc/img/lomvco_core_layout.png)
+
+The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_core_png.py`: the pair at the top, the bank below it, the tail's switches and logic, the tail array and the 8 pF filter at the bottom.
+
 The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) are run by `make crossings`, outside CI, on the same netlists; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.767 GHz at ff_cold_wcs, least overlap 128 MHz at ff_hot_lv). The project's fine_range misses at two of them (82.0 fF at ff_hot_lv, 98.7 fF at ss_hot_bcs) and stands in `signoff/pending`; power, a row of tt alone, reads 10.27 mW at ff_cold_wcs.
 
-CI_TIME
+The same run took 803 s of wall time for the whole of `.ci/run` on 8 cores, 753 s of it in the rows of `signoff/lomvco.toml`. Its transient benches took 1.67 million steps at 2.1 to 3.2 ms a step (step_us and steps in each bench's output); the band runs, 185,000 steps at each corner, are the longest.
+
+## 3. Ports
+
+The macro has the following ports.
+
+| Port       | Direction | Level                          | Function                                         |
+|------------|-----------|--------------------------------|--------------------------------------------------|
+| vdd, vss   | supply    | 1.08 to 1.32 V                 | one supply for every block                       |
+| ibias      | input     | 300 uA, drawn out of the pin   | reference for the tail and buffer mirrors        |
+| en         | input     | CMOS                           | high runs the VCO, low turns tail and buffer off |
+| b2 b1 b0   | input     | CMOS                           | band code, 0 the highest band, 7 the lowest      |
+| vtune      | input     | 0.2 to 1.0 V                   | fine tune, frequency falls as vtune rises        |
+| outp, outn | output    | CML                            | buffered clock to the divider input              |
 
 ## 4. Use
 
