@@ -126,7 +126,7 @@ extracted: build/extracted/lomvco_core_merged.spice
 # layout, so Magic's extraction is made through a copy of the core's
 # configuration without its [[cell]] entry, which names the merged netlist.
 build/extracted/lomvco_core_merged.spice: build/gds/lomvco_core.gds build/netlist/lomvco_core_lvs.spice \
-                                          scripts/merge_fingers.py signoff/lomvco_core.toml
+                                          scripts/merge_fingers.py lomvco_meas/netlist.py signoff/lomvco_core.toml
 	@mkdir -p build/extracted
 	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/lomvco_core.toml > build/extract_core.toml
 	@! grep -q '^extracted' build/extract_core.toml || { echo "extract_core.toml still names an extraction"; exit 1; }

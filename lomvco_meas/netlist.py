@@ -101,7 +101,6 @@ def merge_fingers(text):
     """
     lines = text.splitlines()
     groups = {}
-    order = []
     kept = []
     for number, line in enumerate(lines):
         fields = line.split()
@@ -125,7 +124,6 @@ def merge_fingers(text):
         key = (model, drain, gate, source, bulk, parameters["l"], extra, sizes["as"] == 0.0)
         if key not in groups:
             groups[key] = {"name": name, "ng": 0, **{size: 0.0 for size in sizes}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["ng"] += int(parameters.get("ng", "1"))

@@ -105,8 +105,7 @@ def device_noise(vectors, prefix):
               if not any(name.startswith(other + "_") for other in matching if other != name)]
     if not wholes:
         raise MeasurementError(f"no noise contribution under {prefix!r}")
-    power = sum(np.asarray(vectors[name], dtype=float) ** 2 for name in wholes)
-    return np.sqrt(power), wholes
+    return named_noise(vectors, [name[len("onoise_"):] for name in wholes]), wholes
 
 
 def named_noise(vectors, devices):
