@@ -320,6 +320,19 @@ offset is the measure of settling and not the drift.
        follows the order of the match
      - ``make extracted`` renames plate_pN and plate_nN to their schematic
        names and prints how many it renamed
+   * - ``make extracted`` failed after the bank changed: signoff extract
+       reported the configuration's merged netlist as no extraction of the
+       new layout
+     - signoff extract holds the ``extracted`` netlist that a configuration
+       names to its layout, and that netlist was the one about to be remade
+     - the Makefile extracts through a copy of the core's configuration
+       without its ``[[cell]]`` entry (``build/extract_core.toml``), and the
+       merged netlist is rebuilt when its merge code changes
+   * - the crossings table refused every crossing's log
+     - signoff sim cuts a long figure list and ends it with 'and N more',
+       which the parser took for a garbled figure
+     - the parser drops that tail and reads the figures before the cut; a
+       test holds both the cut list and garbled variants of it
 
 2. Budgets not met
 ==================
