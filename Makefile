@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
 
-.PHONY: all setup netlist vco test pytest signoff clean layout extracted
+.PHONY: all setup netlist vco test pytest signoff clean layout extracted model
 
 all: netlist
 
@@ -20,7 +20,7 @@ all: netlist
 #  Set-up: Python packages and the tools that the flow calls
 # ---------------------------------------------------------------------------
 
-TOOLS := ngspice xschem klayout signoff
+TOOLS := ngspice xschem klayout openvaf signoff
 
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -44,7 +44,7 @@ test: setup netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted
+signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted model
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -88,6 +88,23 @@ crossings-table:
 	$(PYTHON) scripts/crossings_table.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) \
 	    --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) --out doc/crossings.rst
 
+# ---------------------------------------------------------------------------
+#  Band code steps while running, outside CI
+# ---------------------------------------------------------------------------
+
+RECORD_CONFIG := records/lomvco_records.toml
+RECORD_RUNS   := build/records
+
+.PHONY: codesteps
+
+# The old run folder is removed first, so that a failed run leaves no figures
+# for the record to read.
+codesteps: setup netlist extracted
+	@rm -rf $(RECORD_RUNS)/spec/codestep/ss_hot
+	signoff sim $(RECORD_CONFIG) codestep --corner ss_hot --out $(RECORD_RUNS)
+	$(PYTHON) scripts/codestep_record.py --run $(RECORD_RUNS)/spec/codestep/ss_hot \
+	    --corner ss_hot --out doc/records/codesteps.rst
+
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
@@ -97,6 +114,28 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------------------
+#  Verilog-A model
+# ---------------------------------------------------------------------------
+
+model: build/model/lomvco.osdi
+
+build/model/lomvco.osdi: model/lomvco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The model's long records: tuning curves and band selection at every corner,
+# from the parameters that the model bench fitted in the last signoff run of
+# signoff/lomvco.toml. RUN names that run in the records.
+RUN ?=
+
+.PHONY: records
+
+records: model
+	@test -n "$(RUN)" || { echo "name the signoff run: make records RUN='...'"; exit 1; }
+	$(PYTHON) scripts/model_records.py --runs build/signoff/lomvco --run-name "$(RUN)" \
+	    --limits signoff/lomvco.limits.toml --work build/records/model --out doc/records
 
 # ---------------------------------------------------------------------------
 #  Core layout and its LVS netlist
@@ -137,6 +176,16 @@ build/extracted/lomvco_core_merged.spice: build/gds/lomvco_core.gds build/netlis
 doc/img/lomvco_core_layout.png: build/gds/lomvco_core.gds layout/lomvco_core_png.py
 	@mkdir -p doc/img
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lomvco_core_png.py -rd gds=$< -rd png=$@
+
+# ---------------------------------------------------------------------------
+#  Datasheet plots: sign-off run, model tuning records, code steps
+# ---------------------------------------------------------------------------
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/lomvco --tuning doc/records/tuning.csv \
+	    --records build/records --out doc/img
 
 clean:
 	rm -rf build

@@ -104,8 +104,11 @@ covers it. Bench and row names are those of ``signoff/lomvco.toml``.
        plates must discharge, adding up to 3.9 mS for a moment
      - minor
      - recorded, not a row
-     - not built yet: a make target with code steps 3 to 4 and 4 to 3 at
-       ss_hot, outside CI (listed in ``signoff/pending``)
+     - ``make codesteps`` (steps 3 to 4 and 4 to 3 at ss_hot, extracted
+       core, outside CI), recorded in ``doc/records/codesteps.rst`` and the
+       datasheet. The record shows a deeper dip than the finding expected
+       (about 60 % for 3 ns), and the slow gate edge of units 4 to 7 (one
+       inverter size for every bit) as a second cause
    * - R13
      - the outputs are hard-switched, so the rppd load mismatch (1.5 % sheet
        sigma) sets the imbalance
