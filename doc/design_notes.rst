@@ -354,8 +354,8 @@ specification depends on these budgets alone.
      - 163 to 168 fF large-signal at 0.2 V
      - the gate swings about 0.65 V, which pulls the low end of the C-V curve
        up; a sizing near 60 fF gives only 40 to 55 fF of range. The bands are
-       centred by the bank padding instead, and the range holds 106 fF or
-       more at every corner
+       placed by the bank and the fixed capacitance instead, and the range
+       holds 104.1 fF or more at every sign-off corner (band)
    * - fine range at the crossings
      - 100 fF
      - 82.0 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs (``make crossings``);
@@ -460,8 +460,8 @@ The phasenoise bench prints its estimate by term, each an estimate:
   where the tail's flicker term (1/f cubed) meets the sum of the 1/f-squared
   terms.
 
-The pushing is a small difference: about 0.4 MHz between the two runs at
-code 4, against drifts of about 45 ppm (0.2 MHz) within each run, which both
+The pushing is a small difference: about 0.5 MHz between the two runs at
+code 4 (2.46 MHz/mA over 0.19 mA of tail current), against drifts of about 45 ppm (0.2 MHz) within each run, which both
 runs share since they start alike. At code 0 it came out as -0.23 MHz/mA
 with the bank's padding in place and +3.37 MHz/mA without it, so there it is
 near zero and its sign is not known. The tail term is therefore known to
@@ -735,3 +735,57 @@ fix.
        row
      - folded rppd, two units a row, a denser channel and narrow gate
        rails: 29161 um2
+
+5. Model
+========
+
+``model/lomvco.va`` gives the frequency as the plan's equation, with the tank
+capacitance C0 + Cu n + Cf tanh((vtune - V0) / Vs) and L = 1.2 nH, and no
+further term. The model bench (``benches/model.py``) fits the five
+parameters at each corner to 11 settled transients of the whole VCO on the
+extracted core (codes 0, 3, 4 and 7), and compares the compiled model with 6
+more transients at other codes and tune voltages (codes 1, 2, 3, 5 and 6).
+Each transient is band's, with the fine gates held within 4 mV of vtune.
+
+5.1 Terms tried
+---------------
+
+Before the bench was written, scratch ``signoff sim`` runs on the extracted
+core swept all eight codes at vtune 0.2, 0.4, 0.6, 0.8 and 1.0 V at tt,
+ss_hot and ff_cold (40 points a corner, gate offsets 1.3 mV or less). The
+tank capacitance read from those frequencies has the same shape against
+vtune at every code, within 0.02 of its span. At tt its span grows from
+110.6 fF at code 0 to 117.8 fF at code 7, and the step from code 3 to code 4 is about
+8 fF larger at 0.2 V than the other steps, where b2 switches the second tail
+segment. Fitted to the bench's fit points, the five-parameter form left a
+worst error of 0.39 % (tt), 0.40 % (ss_hot) and 0.37 % (ff_cold) over the
+whole sweep. Ten forms with added terms were tried on the same points, from
+a capacitance step with b2, a shift of V0 with b2 and a change of Cf with b2
+to a term in n squared, Cf growing with n, and combinations. The best, a
+capacitance step with b2, lowered the worst error to 0.31, 0.35 and 0.31 %,
+by less than 0.1 % at each corner; some others raised it (a shift of V0 with
+b2 and Cf growing with n gave up to 0.60 % at ff_cold). Against the row's
+1 % the gain does not pay for a sixth parameter fitted from the same 11
+points, so the plan's form was kept with no added term.
+
+5.2 Planted fault
+-----------------
+
+The model's binary weights are the one thing that it holds the bank to. The
+fault ``tests/faults/bank_unit_bit.patch`` switches bank unit 3 by b0's line
+in place of b1's, in both the bank schematic and the layout, so LVS and
+extraction pass. The fit codes 0, 3, 4 and 7 drive
+b0 and b1 alike, so the fit is unchanged (the same five parameters to five
+digits, scratch run at tt), and the check points move: the error reached
+3.51 % at code 1, 0.3 V against 0.18 % without the fault.
+
+5.3 Long records
+----------------
+
+``make records RUN=...`` sweeps the compiled model with the parameters that
+the model bench fitted in the named run, and writes ``doc/records/tuning.csv``
+(every code from 0.2 to 1.0 V at each corner, with Kvco) and
+``doc/records/band_select.rst`` (the code for each 50 MHz from 4.8 to
+5.6 GHz). These are model figures. Kvco along the curve peaks near 0.35 V,
+where the fine NMOS passes through its threshold, at about twice its mean
+over the tune range.

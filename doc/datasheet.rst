@@ -1,0 +1,762 @@
+================
+lomvco datasheet
+================
+
+1. Design
+=========
+
+lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on
+IHP SG13G2 for the clock of a chip-to-chip SerDes. An NMOS cross-coupled pair
+restores the loss of a 1.2 nH center-tapped tank, and a PMOS current source
+feeds the center tap (ct). An 8 pF MIM capacitor at ct shorts the tail's noise
+at twice the oscillation frequency, so that it is not upconverted into phase
+noise. A 3-bit MIM bank selects one of eight bands, two MOS capacitors tune
+within a band from vtune, and an AC-coupled CML buffer drives the divider
+input. The band code b2 also switches a second tail segment, so the four
+lowest bands, whose tank loss is highest, get more current.
+
+The core (pair, tail, filter and bank) is drawn and extracted. The fine
+capacitors and the buffer are schematic, and the inductor is a lumped model of
+1.2 nH with a Q of 10 at 5 GHz, outside the core.
+
+1.1 Block diagram
+-----------------
+
+::
+
+                 vdd
+                  |
+    ibias, en, b2 -[ tail: PMOS mirror, b2 segment, start-up kick ]-- ct --+--[ filter: 8 pF cmim ]-- vss
+                          |                                               |
+                         ibuf                        [ inductor 1.2 nH, center tap at ct ]
+                          |                             |                          |
+                          |              p -------------+--------------------------+------------- n
+                          |              |   [ pair: cross-coupled NMOS, 2 x 160 um ]            |
+                          |              |   [ bank: 7 cmim units p to n, b2 b1 b0, off plates at ct ]
+                          |              |   [ fine: MOS capacitors, AC-coupled, vtune ]         |
+                          +--------------+---[ buffer: AC-coupled CML, 1.6 mA ]------------------+
+                                                       |            |
+                                                     outp         outn  --> divider input
+
+1.2 Ports
+---------
+
+The macro has the ports below, in the order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 52
+
+   * - Port
+     - Direction
+     - Range
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for every block
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - ibias
+     - input
+     - 300 uA, sunk
+     - reference for the tail and buffer mirrors. The current is drawn out of
+       the pin by an NMOS sink (in the testbench, the PLL bias block's mirror
+       of 40 um / 1 um)
+   * - en
+     - input
+     - CMOS, vss or vdd
+     - high runs the VCO, low turns the tail, its mirror and the buffer off.
+       The testbench drives it through 200 ohm with a 100 ps edge
+   * - b2, b1, b0
+     - input
+     - CMOS, code 0 to 7
+     - band code n = 4 b2 + 2 b1 + b0, 0 the highest band and 7 the lowest.
+       Driven through 200 ohm in the testbench
+   * - vtune
+     - input
+     - 0.2 to 1.0 V
+     - fine tune, frequency falls as vtune rises. It feeds the two fine gates
+       through rppd of about 1.8 kohm each. The testbench drives it through
+       10 kohm from the loop filter
+   * - outp, outn
+     - output
+     - CML
+     - buffered clock to the divider input, rppd loads to vdd
+
+1.3 Operating conditions
+------------------------
+
+The rows of the specification are judged over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - ibias, sunk from the pin
+     -
+     - 300
+     -
+     - uA
+   * - vtune
+     - 0.2
+     - 0.6
+     - 1.0
+     - V
+   * - band code
+     - 0
+     - 4
+     - 7
+     -
+   * - load on outp and outn
+     -
+     - CML divider input
+     -
+     - clock pair of 8 um / 0.13 um NMOS with 15 fF of wire on each side
+
+The sign-off corners pair slow process with 1.08 V and fast process with
+1.32 V, and move the passives with the transistors: tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 125 C, wcs passives) and
+ff_cold (1.32 V, -40 C, bcs passives).
+
+1.4 Absolute maximum ratings
+----------------------------
+
+The ratings below are the ends of what was simulated. No run went beyond
+them, so no higher rating is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 62
+
+   * - Parameter
+     - Rating
+     - Reason
+   * - vdd to vss
+     - 1.32 V
+     - highest supply simulated. The peak drain-source and gate-drain voltages
+       of the pair, tail and bank switches and the fine gates stay at 1.33 V
+       or less there (device_stress, ff_cold), against its 1.5 V limit
+   * - vtune
+     - 0.2 to 1.0 V
+     - device_stress holds over this range at every corner. With vtune at vdd
+       the fine capacitor gates peak at 1.63 V at ff_cold and 1.51 V at tt
+       (gate_peak_vdd_v of the band bench, codes 0, 4 and 6), above the 1.5 V
+       limit, so vtune must not be taken to vdd
+   * - en, b2, b1, b0
+     - vss to vdd
+     - CMOS inputs, simulated at the rails only
+   * - temperature
+     - -40 to 125 C
+     - simulated range
+
+2. Results
+==========
+
+Every figure in this datasheet comes from one of two runs of ``signoff run
+signoff/lomvco.toml`` on the same inputs, unless it names another.
+
+- The CI run is ``.ci/run`` in a fresh clone of commit ab3839d, with an empty
+  HOME, on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not
+  built).
+- The local run was started at 2026-12-23 08:30 UTC in the working tree, and
+  its folder ``build/signoff/lomvco`` holds the waveforms and spectra that the
+  plots are drawn from. The hashes of the decks and SPICE files in its
+  ``report.json`` equal those of commit ab3839d, and it gives every row the
+  same figure as the CI run, to the digits given here.
+
+In both runs the core is the extracted layout (Magic's extraction with each
+device's fingers merged), and the fine capacitors, buffer and inductor are
+schematic. The sign-off tool labels such rows "met on the schematic", since
+two cells of the netlist have no layout.
+
+2.1 Rows of the specification
+-----------------------------
+
+The table gives each row of the specification at its worst corner, from the
+CI run. The margin is the distance from the worst figure to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 19 17 15 17 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Source
+   * - band_low
+     - 4.8 GHz or less
+     - 4.607 GHz
+     - ff_cold
+     - 193 MHz
+     - extracted core
+   * - band_high
+     - 5.6 GHz or more
+     - 5.896 GHz
+     - ss_hot
+     - 296 MHz
+     - extracted core
+   * - band_overlap
+     - 30 MHz or more
+     - 161 MHz
+     - ss_hot
+     - 131 MHz
+     - extracted core
+   * - startup
+     - 100 ns or less
+     - 8.1 ns
+     - ss_hot
+     - 91.9 ns
+     - extracted core
+   * - settle
+     - 2 % or less
+     - 0.028 %
+     - ss_hot
+     - 1.97 %
+     - extracted core
+   * - amplitude
+     - 0.4 to 1.3 V
+     - 0.806 to 1.069 V
+     - ss_hot, ff_cold
+     - 0.406 V low, 0.231 V high
+     - extracted core
+   * - gm_margin
+     - 2.5 or more
+     - 2.74
+     - ss_hot
+     - 0.24
+     - extracted core
+   * - tail_filter
+     - 6 dB or more
+     - 7.8 dB
+     - ff_cold
+     - 1.8 dB
+     - extracted core
+   * - imbalance
+     - 3 % or less
+     - 1.05 %
+     - tt, sample 23 of 30
+     - 1.95 %
+     - extracted core
+   * - power
+     - 10 mW or less, tt
+     - 8.49 mW
+     - tt
+     - 1.51 mW
+     - extracted core
+   * - function_tt
+     - 0.3 V or more, tt
+     - 0.515 V
+     - tt
+     - 0.215 V
+     - extracted core
+   * - function
+     - 0.3 V or more
+     - 0.472 V
+     - ss_hot
+     - 0.172 V
+     - extracted core
+   * - model
+     - 1 % or less
+     - model: see section 4.4
+     -
+     -
+     - model
+   * - phase_noise (stretch)
+     - -110 dBc/Hz or less at 1 MHz, tt
+     - -114.2 dBc/Hz, estimate
+     - tt
+     - 4.2 dB
+     - extracted core
+   * - flicker_corner (stretch)
+     - 1 MHz or less, tt
+     - 77 kHz, estimate
+     - tt
+     - 923 kHz
+     - extracted core
+   * - core_area (stretch)
+     - reported
+     - 29161 um2
+     - bounding box
+     -
+     - layout
+
+The gm_margin row is judged at ss_cold and ss_hot only, and power and
+function_tt at tt only, as the specification names them. The two stretch rows
+of the phase noise are estimates from ``.noise`` and settled transients
+(section 3.3). The stretch rows are printed and gate nothing.
+
+2.2 Rows of the project
+-----------------------
+
+The project adds rows of its own for device stress, the start phase, the
+settling of the band runs and the tune port. They are given below from the CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 19 17 15 17 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Source
+   * - device_stress
+     - 1.5 V or less
+     - 1.33 V
+     - ff_cold
+     - 0.17 V
+     - extracted core
+   * - start_phase
+     - 0.9 or more
+     - 0.991
+     - ss_cold
+     - 0.091
+     - extracted core
+   * - gate_offset
+     - 4 mV or less
+     - 1.30 mV
+     - ss_hot
+     - 2.70 mV
+     - extracted core
+   * - fine_range
+     - 100 fF or more
+     - 104.1 fF
+     - ff_cold
+     - 4.1 fF
+     - extracted core
+   * - tune_tau
+     - 16 ns or less
+     - 5.2 ns
+     - ss_hot
+     - 10.8 ns
+     - extracted core
+   * - tune_load
+     - 0.15 mS or less
+     - 0.134 mS
+     - ss_cold
+     - 0.016 mS
+     - extracted core
+   * - tune_fm
+     - -116 dBc/Hz or less, tt
+     - -118.8 dBc/Hz, estimate
+     - tt
+     - 2.8 dB
+     - extracted core
+
+The fine range misses 100 fF at two crossings outside the sign-off corners
+(82.0 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),
+where band_overlap still holds with 128 and 186 MHz. The crossings table
+(lomvco at crossings, section 2) gives every row there.
+
+3. Tune port
+============
+
+3.1 Tuning gain
+---------------
+
+Kvco is the slope from vtune = 0.2 V to 1.0 V at each code, from the band
+bench of the local run (extracted core), in MHz/V. It is negative because the
+frequency falls as vtune rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0
+     - -596
+     - -726
+     - -585
+     - -562
+   * - 1
+     - -551
+     - -665
+     - -538
+     - -522
+   * - 2
+     - -510
+     - -613
+     - -497
+     - -487
+   * - 3
+     - -475
+     - -568
+     - -460
+     - -456
+   * - 4
+     - -418
+     - -487
+     - -401
+     - -407
+   * - 5
+     - -393
+     - -455
+     - -375
+     - -384
+   * - 6
+     - -370
+     - -428
+     - -352
+     - -363
+   * - 7
+     - -350
+     - -403
+     - -332
+     - -345
+
+3.2 Bandwidth and load
+----------------------
+
+The tuneport bench steps vtune from 0.575 to 0.625 V at code 4 with the VCO
+running and settled, and fits the time constant of the mean of the two fine
+gates. Its figures from the CI run are given below. The longest time
+constant, 5.2 ns at ss_hot, puts the port's pole near 31 MHz, well above the
+1 to 2 MHz loop bandwidth of a SerDes PLL. The port presents about 5 pF to
+its source (lomvco design notes, section 1.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Kvco at 0.6 V, code 4 (MHz/V)
+     - -423
+     - -631
+     - -387
+     - -349
+     -
+   * - time constant of the fine gates (ns)
+     - 4.43
+     - 4.94
+     - 5.20
+     - 3.85
+     - 16 or less
+   * - load of the two gate resistors on the tank (mS)
+     - 0.127
+     - 0.134
+     - 0.123
+     - 0.125
+     - 0.15 or less
+   * - FM term of the gate resistors at 1 MHz (dBc/Hz, estimate)
+     - -118.8
+     - -116.0
+     - -117.8
+     - -122.0
+     - -116 or less at tt
+
+3.3 Phase noise
+---------------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It
+is the sum of the terms below, each taken from ``.noise`` at the operating
+point and from settled transients (phasenoise bench at tt, CI run). The core's
+white floor is Leeson's formula with the pair's drain noise and the tank's Rp
+and Q. The tune resistors' FM term is the noise on the mean of the two fine
+gates times Kvco. The tail terms are the tail's noise current into ct times the
+pushing, measured with the reference current 2 % above and below 300 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Term at 1 MHz
+     - Code 4
+     - Code 0
+   * - core white floor (Leeson)
+     - -116.6 dBc/Hz
+     - -115.2 dBc/Hz
+   * - tune resistors' FM
+     - -118.9 dBc/Hz
+     - -116.6 dBc/Hz
+   * - tail flicker by pushing
+     - -125.7 dBc/Hz
+     - -125.3 dBc/Hz
+   * - tail white by pushing
+     - -133.8 dBc/Hz
+     - -133.5 dBc/Hz
+   * - sum
+     - -114.2 dBc/Hz
+     - -112.6 dBc/Hz
+   * - 1/f-cubed corner
+     - 77 kHz
+     - 57 kHz
+   * - Kvco at 0.6 V
+     - -416 MHz/V
+     - -540 MHz/V
+   * - pushing by tail current
+     - -2.46 MHz/mA
+     - +3.37 MHz/mA
+
+The noise of the testbench's own 50 ohm vtune source (-131.4 dBc/Hz at code 4)
+is left out of the sum. The pushing is a difference of about 0.5 MHz between
+two settled runs, and at code 0 its sign has changed between layouts, so the
+tail terms are known to a few dB only.
+
+.. figure:: img/phase_noise.png
+   :alt: phase-noise estimate by term against offset, tt, code 4
+
+   Phase-noise estimate by term from 10 kHz to 10 MHz at tt, code 4 and
+   vtune 0.6 V, drawn from the phasenoise outputs of the local run
+   (``build/signoff/lomvco/spec/phasenoise/tt``, extracted core, fine
+   capacitors and buffer schematic). Each term is recomputed over offset from
+   the bench's own files and agrees with its printed 1 MHz figure within
+   0.01 dB. The core floor is known as one white level and is drawn at its
+   Leeson slope; Kvco and pushing are taken as flat over offset.
+
+4. Start-up, code steps and tuning records
+==========================================
+
+4.1 Start-up
+------------
+
+The startup bench runs code 7 at vtune 1.0 V, the slowest start, with en rising
+in 100 ps and about 1 mV of differential charge on the tank, once of each
+sign. The table gives the local run's figures at each corner (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - t90, +1 mV (ns)
+     - t90, -1 mV (ns)
+     - ripple, worse run (%)
+     - phase_follow
+   * - tt
+     - 5.27
+     - 5.28
+     - 0.020
+     - 1.000
+   * - ss_cold
+     - 7.42
+     - 7.41
+     - 0.028
+     - 0.991
+   * - ss_hot
+     - 8.09
+     - 8.11
+     - 0.028
+     - 0.999
+   * - ff_cold
+     - 3.57
+     - 3.57
+     - 0.013
+     - 1.000
+
+At ss_hot the tank's start decays to a few microvolts before the tail is on,
+and the two runs still end in antiphase, so the output phase follows the
+start.
+
+.. figure:: img/startup.png
+   :alt: start-up envelope from +1 mV and -1 mV at ss_hot
+
+   Start-up at ss_hot from +1 mV and -1 mV, drawn from the startup outputs of
+   the local run (``build/signoff/lomvco/spec/startup/ss_hot``, extracted core,
+   fine capacitors and buffer schematic). Top, the largest tank swing in each
+   0.25 ns over the whole 120 ns. Bottom, the last 2 ns of both runs.
+
+4.2 Code steps
+--------------
+
+The code is stepped from 3 to 4 and from 4 to 3 while the VCO runs at ss_hot.
+The step switches four bank units whose plates must discharge (lomvco design
+review findings, section 1, R12). This record is made by ``make codesteps``,
+outside CI.
+
+.. CODESTEP-RECORD ..
+
+.. figure:: img/codesteps.png
+   :alt: tank envelope around the code steps 3 to 4 and 4 to 3 at ss_hot
+
+   Differential tank voltage and its envelope around each code step at
+   ss_hot, drawn from ``build/records/spec/codestep/ss_hot``.
+
+4.3 Tuning curves and band select
+---------------------------------
+
+The full tuning curves and the band-select table are records too long for CI,
+so they come from the Verilog-A model.
+
+.. TUNING-RECORDS ..
+
+.. figure:: img/tuning.png
+   :alt: frequency against vtune for the eight codes
+
+   Frequency against vtune for the eight codes at tt, with the other corners
+   as thin lines, from the Verilog-A model (``doc/records/tuning.csv``).
+
+The band bench gives the two ends of every band on transistors. Its figures
+from the local run (extracted core) are given below, in GHz from vtune = 1.0 V
+to 0.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 5.436 to 5.913
+     - 5.395 to 5.976
+     - 5.428 to 5.896
+     - 5.452 to 5.901
+   * - 1
+     - 5.261 to 5.702
+     - 5.206 to 5.738
+     - 5.236 to 5.666
+     - 5.295 to 5.712
+   * - 2
+     - 5.103 to 5.512
+     - 5.037 to 5.527
+     - 5.063 to 5.460
+     - 5.152 to 5.542
+   * - 3
+     - 4.962 to 5.343
+     - 4.886 to 5.340
+     - 4.909 to 5.277
+     - 5.024 to 5.389
+   * - 4
+     - 4.825 to 5.160
+     - 4.736 to 5.126
+     - 4.761 to 5.082
+     - 4.898 to 5.224
+   * - 5
+     - 4.712 to 5.026
+     - 4.616 to 4.980
+     - 4.639 to 4.939
+     - 4.794 to 5.101
+   * - 6
+     - 4.607 to 4.903
+     - 4.505 to 4.848
+     - 4.527 to 4.808
+     - 4.697 to 4.988
+   * - 7
+     - 4.510 to 4.790
+     - 4.403 to 4.726
+     - 4.423 to 4.688
+     - 4.607 to 4.883
+
+4.4 Model agreement
+-------------------
+
+The model maps code and vtune to frequency as a static function, with its
+parameters fitted at each corner. The row model requires it to agree with the
+extracted core within 1 % in frequency at every corner.
+
+.. MODEL-RESULTS ..
+
+5. Changes from the 16 nm design
+================================
+
+lomvco ports a 16 nm FinFET SerDes VCO of the same topology and band (Oscillator
+fundamentals: feedback oscillation, start-up conditions, steady state, the
+negative-resistance model and basic LC topologies, section 2.5). The table
+gives what changed and why. The 16 nm figures are those of that section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 28 32
+
+   * - Item
+     - 16 nm design
+     - lomvco
+     - Reason
+   * - supply and device headroom
+     - 1.0 V supply, simulated at 0.9 V (typical) and 0.81 V (slow, -40 C)
+     - 1.2 V supply, 1.08 to 1.32 V, on the kit's lv devices, held to 1.5 V
+       drain-source and gate-drain (device_stress)
+     - the specification's supply. The tail is sized for 0.3 V across it at
+       ss_cold. The tank swing comes near 1.5 V on the off bank plates, which
+       are biased from ct (lomvco design review findings, section 1, R5), and
+       on the fine gates, so vtune is held to 1.0 V (section 3, C6).
+       device_stress is 1.33 V at worst
+   * - inductor Q
+     - 1.2 nH, Q = 18 at 5 GHz
+     - 1.2 nH, Q = 10 at 5 GHz (two 0.375 nH halves with k = 0.6 and
+       1.885 ohm each); loaded tank Q 8.7 and Rp 327 ohm at tt, code 4
+       (phasenoise, local run)
+     - the specification's inductor model. The lower Rp needs more gm for a
+       start margin of 2.5 at slow process and 1.08 V
+   * - pair and tail current
+     - NMOS 24 um / 30 nm (gm about 12 mS), tail 4 mA, 6 mW budget
+     - NMOS 2 x 160 um / 0.13 um. Tail 4.74 mA at code 4, tt (phasenoise,
+       local run), with a b2 segment for codes 4 to 7. 8.49 mW at tt against
+       10 mW
+     - gm_margin reaches 2.74 at ss_hot with the fine capacitors' channel
+       loss counted. One tail current cannot hold 0.4 to 1.3 V across the
+       spread of Rp over band and corners (section 1, R3)
+   * - tuning elements
+     - varactor array, 0.8 to 1.6 pF
+     - 3-bit bank of seven cmim units switched by NMOS, and two inversion-mode
+       lv NMOS (254 um / 0.3 um, gate to vss) AC-coupled through 32 um x
+       32 um cmim and biased from vtune through rppd of about 1.8 kohm
+     - the kit's other varactor devices did not fit: the hv NMOS has a Q near
+       10, a PMOS in accumulation has its well loss unmodelled, and the
+       svaricap reaches its low state only with the well above vss (design
+       notes, section 1.3). The coupling keeps the bias off the tank's common
+       mode. The fine range is 104.1 fF or more at the sign-off corners
+   * - tail filter
+     - 2 pF at the tail, a low-impedance path at 5 GHz, about 6 dB less tail
+       noise
+     - 8 pF cmim (4 x 36.5 um x 36.5 um) from ct to vss
+     - 2 pF against the 5 to 18 ohm at ct from 9.6 to 11.2 GHz gives 4 to
+       5 dB, under the specification's 6 dB at twice the oscillation frequency
+       (section 1, R4). tail_filter is 7.8 dB at worst (ff_cold)
+
+The 16 nm section gives -108 dBc/Hz at 1 MHz at typical from its own
+simulation. lomvco's estimate is -114.2 dBc/Hz at tt, code 4 (section 3.3),
+from ``.noise`` and not from a periodic noise analysis, so the two are not
+compared directly.
+
+6. Core area and layout
+=======================
+
+The drawn core measures 29161 um2 (bounding box, lomvco_core.area_um2, against
+a budget of 30000 um2) and carries 1843 fF of wiring over all its nets
+(lomvco_core.wiring_fF). Both come from ``signoff run
+signoff/lomvco_core.toml`` in the CI run (SIGNOFF PASS: drc, lvs, pex and the
+row function on the extracted core). The inductor lands on p, n and ct at the
+top edge.
+
+.. figure:: img/lomvco_core_layout.png
+   :alt: layout of the lomvco core
+   :width: 280px
+
+   Layout of the core, drawn by ``layout/lomvco_core_png.py`` from the GDS
+   that ``make layout`` builds at commit ab3839d: the pair at the top, the
+   bank below it, the tail's switches and logic, the tail array and the 8 pF
+   filter at the bottom.

@@ -1,0 +1,207 @@
+# ============================================================================
+#  test_plots_data.py  phase-noise terms against offset
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lomvco_meas import MeasurementError
+from lomvco_meas.phasenoise import phase_noise_terms
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+ROOT = Path(__file__).resolve().parents[1]
+
+F0 = 5e9
+INDUCTOR = 1.2e-9
+RP = 300.0
+FACTOR = 4.0
+TAIL_MA = 4.0
+KVCO = -400e6                 # Hz/V over 0.575 to 0.625 V
+PUSH = -2.5e9                 # Hz/A over 294 to 306 uA of reference
+GATE_NOISE = 4e-9             # V/sqrt(Hz), flat
+FLICKER_1MHZ = 300e-12        # A/sqrt(Hz) at 1 MHz, power falling as 1/f
+WHITE = 100e-12               # A/sqrt(Hz)
+TAP_OHM = 10.0
+OFFSETS = 10.0 ** np.arange(0.0, 9.01, 0.1)
+TAIL = ("n.xdut.xcore.x3.nsg13_lv_pmos", "n.xdut.xcore.x4.nsg13_lv_pmos")
+
+
+# ----------------------------------------------------------------------------
+#  Synthetic run folder
+# ----------------------------------------------------------------------------
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_raw(path, columns):
+    names = list(columns)
+    lines = ["Title: synthetic noise run", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {OFFSETS.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(OFFSETS.size):
+        values = [f"{columns[name][point]:.12e}" for name in names]
+        lines.append(f" {point}\t" + "\n\t".join(values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settled(path, hertz):
+    t = np.linspace(12e-9, 20e-9, 4001)
+    phase = 2 * math.pi * hertz * t
+    write_wrdata(path, {
+        "time": t,
+        "v(xdut.p)": 0.6 + 0.5 * np.sin(phase),
+        "v(xdut.n)": 0.6 - 0.5 * np.sin(phase),
+        "v(xdut.xfine.gp)": 0.6 + 0.3 * np.sin(phase),
+        "v(xdut.xfine.gn)": 0.6 - 0.3 * np.sin(phase),
+    })
+
+
+def make_run(folder, codes=(4, 0), tune_order=(1, -1)):
+    log = [f"itail_c{code}_ma = {TAIL_MA}" for code in codes]
+    log += ["Transient timepoints = 4001", "Transient analysis time = 1.0"] * 4 * len(codes)
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+    (folder / "phasenoise_listing.txt").write_text(
+        f"   526 : {TAIL[0]} xdut.ct xdut.xcore.xtail_gate vdd vdd xdut.xcore.x3:sg13g2_lv_pmos_psp w= 1e-6\n"
+        f"   526 : {TAIL[1]} xdut.xcore.xtail_gate xdut.xcore.xtail_gate vdd vdd "
+        "xdut.xcore.x4:sg13g2_lv_pmos_psp w= 1e-6\n"
+        "   217 : n.xdut.xcore.x9.nsg13_lv_nmos xdut.p xdut.n 0 0 xdut.xcore.x9:sg13g2_lv_nmos_psp w= 1e-6\n")
+
+    # tank of RP at F0 with 1.2 nH, and pair noise for a noise factor of FACTOR
+    hertz = np.linspace(3e9, 7e9, 401)
+    capacitance = 1.0 / ((2 * math.pi * F0) ** 2 * INDUCTOR)
+    omega = 2 * math.pi * hertz
+    density = math.sqrt(4.0 * (FACTOR - 1.0) * 4.0 * BOLTZMANN * KELVIN / RP)
+    pair_hertz = 10.0 ** np.arange(3.0, 9.01, 0.1)
+
+    flicker = FLICKER_1MHZ * np.sqrt(1e6 / OFFSETS)
+    whole = TAP_OHM * np.sqrt((flicker**2 + WHITE**2) / 2.0)
+    for code in codes:
+        write_wrdata(folder / f"phasenoise_tank_c{code}.txt", {
+            "frequency": hertz, "gtank": np.full(hertz.size, 1.0 / RP),
+            "btot": omega * capacitance - 1.0 / (omega * INDUCTOR)})
+        write_wrdata(folder / f"phasenoise_pair_c{code}.txt",
+                     {"frequency": pair_hertz, "onoise_spectrum": np.full(pair_hertz.size, density)})
+
+        for tune, sign in zip((0.575, 0.625), tune_order):
+            settled(folder / f"phasenoise_tran_c{code}_v{tune}.txt", F0 - sign * 0.025 * KVCO)
+        for bias, sign in (("294u", -1), ("306u", 1)):
+            settled(folder / f"phasenoise_tran_c{code}_i{bias}.txt", F0 + sign * 0.02 * TAIL_MA * 1e-3 * PUSH)
+
+        # gate noise of two resistors, each also written as one part that must not count twice
+        half = np.full(OFFSETS.size, GATE_NOISE / math.sqrt(2.0))
+        write_raw(folder / f"phasenoise_gate_c{code}.raw", {
+            "frequency": OFFSETS, "inoise_spectrum": np.ones(OFFSETS.size),
+            "onoise_spectrum": np.full(OFFSETS.size, GATE_NOISE),
+            "onoise_n.xdut.xfine.xr1": half, "onoise_n.xdut.xfine.xr1_thermal": half,
+            "onoise_n.xdut.xfine.xr2": half, "onoise_rvt": np.full(OFFSETS.size, 1e-10)})
+        columns = {"frequency": OFFSETS, "inoise_spectrum": np.full(OFFSETS.size, 1e-8 / TAP_OHM),
+                   "onoise_spectrum": np.full(OFFSETS.size, 1e-8)}
+        for name in TAIL:
+            columns[f"onoise_{name}"] = whole
+            columns[f"onoise_{name}_flicker"] = TAP_OHM * flicker / math.sqrt(2.0)
+        write_raw(folder / f"phasenoise_tap_c{code}.raw", columns)
+    return folder
+
+
+def fm(gain, density, offset):
+    return 10.0 * math.log10((gain * density) ** 2 / (2.0 * offset**2))
+
+
+# ----------------------------------------------------------------------------
+#  Known answers
+# ----------------------------------------------------------------------------
+
+def test_terms_known_answers(tmp_path):
+    terms = phase_noise_terms(make_run(tmp_path), 4, KELVIN)
+    q = RP / (2 * math.pi * F0 * INDUCTOR)
+    power = 1.0 / (2.0 * RP)
+
+    assert terms.q == pytest.approx(q, rel=1e-3)
+    assert terms.f0_hz == pytest.approx(F0, rel=1e-7)
+    assert terms.kvco_hz_per_v == pytest.approx(KVCO, rel=1e-3)
+    assert terms.push_hz_per_a == pytest.approx(PUSH, rel=1e-3)
+    for offset in (1e4, 1e6, 1e7):
+        core = 10.0 * math.log10(2.0 * FACTOR * BOLTZMANN * KELVIN / power
+                                 * (1.0 + (F0 / (2.0 * q * offset)) ** 2))
+        assert terms.at("core", offset) == pytest.approx(core, abs=0.02)
+        assert terms.at("tune", offset) == pytest.approx(fm(KVCO, GATE_NOISE, offset), abs=0.02)
+        flicker = FLICKER_1MHZ * math.sqrt(1e6 / offset)
+        assert terms.at("tail_flicker", offset) == pytest.approx(fm(PUSH, flicker, offset), abs=0.02)
+        assert terms.at("tail_white", offset) == pytest.approx(fm(PUSH, WHITE, offset), abs=0.02)
+
+    # at 1 MHz: core -117.07, tune -118.93, flicker -125.51, white -135.05 dBc/Hz
+    assert terms.at("total", 1e6) == pytest.approx(-114.49, abs=0.02)
+    assert terms.at("tail_flicker", 1e6) - terms.at("tail_flicker", 1e5) == pytest.approx(-30.0, abs=0.01)
+    assert terms.at("tune", 1e6) - terms.at("tune", 1e5) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_corner_is_where_flicker_meets_the_rest(tmp_path):
+    terms = phase_noise_terms(make_run(tmp_path), 4, KELVIN)
+    rest = 10.0 * np.log10(sum(10.0 ** (np.interp(np.log10(terms.corner_hz), np.log10(terms.offsets),
+                                                  getattr(terms, name)) / 10.0)
+                               for name in ("core", "tune", "tail_white")))
+
+    assert 1e4 < terms.corner_hz < 1e6
+    assert terms.at("tail_flicker", terms.corner_hz) == pytest.approx(rest, abs=0.05)
+
+
+def test_tune_slope_keeps_its_sign(tmp_path):
+    terms = phase_noise_terms(make_run(tmp_path, tune_order=(-1, 1)), 4, KELVIN)
+    assert terms.kvco_hz_per_v == pytest.approx(-KVCO, rel=1e-3)
+
+
+def test_terms_match_the_bench_at_1mhz(tmp_path):
+    make_run(tmp_path)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": f"{KELVIN - 273.15}"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "phasenoise_post.py")],
+                            env=environment, capture_output=True, text=True, check=True)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    terms = phase_noise_terms(tmp_path, 4, KELVIN)
+
+    for term, name in (("core", "core_dbc"), ("tune", "tune_dbc"), ("tail_flicker", "tail_flicker_dbc"),
+                       ("tail_white", "tail_white_dbc"), ("total", "pn_1mhz_dbc")):
+        assert terms.at(term, 1e6) == pytest.approx(float(printed[name]), abs=2e-3)
+    assert terms.corner_hz == pytest.approx(float(printed["corner_hz"]), rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+#  Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    make_run(tmp_path, codes=(4,))
+
+    with pytest.raises(MeasurementError, match="tail currents for code 0"):
+        phase_noise_terms(tmp_path, 0, KELVIN)
+
+    (tmp_path / "phasenoise_tap_c4.raw").write_text("Title: cut\nFlags: real\n")
+    with pytest.raises(MeasurementError, match="Variables"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+
+    (tmp_path / "phasenoise_tran_c4_v0.625.txt").unlink()
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasurementError, match="run.log"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+
+
+def test_offset_outside_the_runs_or_unknown_term_fails(tmp_path):
+    terms = phase_noise_terms(make_run(tmp_path, codes=(4,)), 4, KELVIN)
+    with pytest.raises(MeasurementError, match="outside"):
+        terms.at("total", 2e9)
+    with pytest.raises(MeasurementError, match="no term"):
+        terms.at("pair", 1e6)
