@@ -589,12 +589,53 @@ start.
 4.2 Code steps
 --------------
 
-The code is stepped from 3 to 4 and from 4 to 3 while the VCO runs at ss_hot.
-The step switches four bank units whose plates must discharge (lomvco design
-review findings, section 1, R12). This record is made by ``make codesteps``,
-outside CI.
+The code is stepped from 3 to 4 and from 4 to 3 while the VCO runs at ss_hot,
+vtune 0.6 V, with b2, b1 and b0 moving together in 100 ps (lomvco design
+review findings, section 1, R12). The record is made by ``make codesteps``,
+outside CI, on the extracted core at commit d006ccd, and
+``doc/records/codesteps.rst`` holds all its figures. The main ones are given
+below.
 
-.. CODESTEP-RECORD ..
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - Unit
+     - 3 to 4
+     - 4 to 3
+   * - amplitude before and settled after the step
+     - V
+     - 0.817, 0.935
+     - 0.935, 0.817
+   * - lowest cycle amplitude after the step
+     - V
+     - 0.308
+     - 0.371
+   * - amplitude within 2 % of its new value
+     - ns
+     - 6.49
+     - 5.79
+   * - lowest output amplitude (outp to outn)
+     - V
+     - 0.200
+     - 0.243
+   * - frequency before and settled after the step
+     - GHz
+     - 4.9726, 4.8219
+     - 4.8231, 4.9701
+   * - frequency within 0.1 % of its new value
+     - ns
+     - 17.25
+     - 19.36
+
+A step while running dips the swing by 55 to 62 % for about 3 ns, under the
+0.4 V floor of the settled amplitude, and the divider input falls to about
+0.2 V. The units switched on conduct fully only once their plates have
+discharged from ct and their gates are high, and the gates of units 4 to 7
+rise in 2.1 to 3.4 ns against 0.7 ns for unit 1, since the bank's inverters
+are of one size for every bit. The band code should therefore be changed
+only while the loop is open (band selection), not while it is locked.
 
 .. figure:: img/codesteps.png
    :alt: tank envelope around the code steps 3 to 4 and 4 to 3 at ss_hot

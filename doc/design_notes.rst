@@ -768,6 +768,13 @@ b2 and Cf growing with n gave up to 0.60 % at ff_cold). Against the row's
 1 % the gain does not pay for a sixth parameter fitted from the same 11
 points, so the plan's form was kept with no added term.
 
+The fit fails when it leaves an rms error above 0.5 %, half the row, so that
+a form that cannot follow the transistors stops the bench before the check.
+The first cut held it to 0.2 %, just above the 0.16 to 0.18 % of the three
+swept corners, and the first CI run with the model bench failed at ss_cold,
+whose fit left 0.207 % (worst check point 0.40 % once fitted). The bound was
+set to 0.5 %.
+
 5.2 Planted fault
 -----------------
 

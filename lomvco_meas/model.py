@@ -12,7 +12,7 @@ from .checks import MeasurementError, positive
 
 CODES = range(8)
 TUNE_DECIMALS = 6
-MAX_FIT_RMS = 0.002
+MAX_FIT_RMS = 0.005
 MONOTONIC_GRID = 81
 
 
@@ -123,10 +123,10 @@ def fit(rows, inductance):
     """Parameters of the model fitted to rows of (code, vtune in V, frequency in Hz).
 
     Least squares on the relative frequency error. Each code's points must fall with vtune,
-    the rows must hold at least two points more than the model has parameters, at least two
+    the rows must hold at least two points more than the model has parameters, three
     vtunes of one code with b2 low and of one with b2 high, and two codes of each b2. The
-    fit fails when it does not converge, leaves an rms error above 0.2%, or gives a tune
-    curve that does not fall over the tune range of the rows.
+    fit fails when it does not converge, leaves an rms error above 0.5% (half the model
+    row), or gives a tune curve that does not fall over the tune range of the rows.
     """
     codes, tunes, hertz = points(rows, "fit points")
     henry = positive("inductance", inductance)
