@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lomvco_meas.bench import emit
+from lomvco_meas.bench import FIGURE, emit, environment
 from lomvco_meas.checks import MeasurementError, finite
 from lomvco_meas.deck import inline, nqs_card, rename_instances, subckt_block, subckt_names
 
@@ -19,14 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = "benches/gneg.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 FIGURES = ["itail_ma", "vct_v", "ratio", "f_res_ghz", "gtank_ms", "gneg_ms"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def main():

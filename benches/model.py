@@ -4,7 +4,6 @@
 # ============================================================================
 
 import json
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.band_post import TANK_HENRY, WINDOW, gate_offsets_mv
 from lomvco_meas import frequency, load_wrdata
-from lomvco_meas.bench import emit
+from lomvco_meas.bench import FIGURE, emit, environment
 from lomvco_meas.checks import MeasurementError, positive
 from lomvco_meas.deck import inline, subckt_names
 from lomvco_meas.model import Parameters, agreement, disjoint, fit, model_hertz
@@ -32,19 +31,11 @@ FIT_POINTS = [(0, 0.2), (0, 0.4), (0, 0.6), (0, 1.0), (3, 0.4), (3, 0.8),
               (4, 0.2), (4, 0.6), (7, 0.2), (7, 0.6), (7, 1.0)]
 CHECK_POINTS = [(1, 0.3), (2, 0.8), (3, 0.2), (5, 0.5), (6, 0.9), (6, 0.2)]
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this bench through signoff")
-    return value
-
 
 def label(code, tune):
     return f"c{code}_v{tune:.2f}".replace(".", "p")

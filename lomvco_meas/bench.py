@@ -9,8 +9,17 @@ from pathlib import Path
 
 from .checks import MeasurementError
 
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 _POINTS = re.compile(r"^Transient timepoints\s*=\s*(\S+)\s*$", re.M)
 _SECONDS = re.compile(r"^Transient analysis time\s*=\s*(\S+)\s*$", re.M)
+
+
+def environment(name):
+    """A variable that the sign-off tool sets for a command bench; raises when it is unset."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
 
 
 def run_dir():

@@ -5,7 +5,7 @@
 import pytest
 
 from lomvco_meas import MeasurementError
-from lomvco_meas.bench import emit, emit_step_time, run_dir, step_time_us
+from lomvco_meas.bench import emit, emit_step_time, environment, run_dir, step_time_us
 
 LOG = """\
 Transient timepoints = 5000
@@ -68,3 +68,18 @@ def test_emit_step_time_reads_the_run_log(tmp_path, capsys):
     (tmp_path / "run.log").unlink()
     with pytest.raises(OSError):
         emit_step_time(tmp_path, 2)
+
+
+def test_environment_reads_a_set_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert environment("SIGNOFF_CORNER") == "ss_hot"
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_environment_fails_on_an_unset_variable(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", value)
+    with pytest.raises(MeasurementError, match="SIGNOFF_CORNER is not set"):
+        environment("SIGNOFF_CORNER")

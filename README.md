@@ -2,7 +2,7 @@
 
 lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on IHP SG13G2 for the clock of a chip-to-chip SerDes. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). An NMOS cross-coupled pair restores the loss of a 1.2 nH center-tapped tank, a PMOS current source feeds the center tap, and an 8 pF MIM capacitor at that node shorts the tail's noise at twice the oscillation frequency so that it is not upconverted into phase noise. A 3-bit MIM bank selects one of eight bands, two MOS capacitors tune within a band from `vtune`, and an AC-coupled CML buffer drives the divider input.
 
-This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). The Verilog-A model is not written yet.
+This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). A Verilog-A model (`model/lomvco.va`) maps band code and vtune to frequency; its parameters are fitted at each corner in the same run, from transistor runs of the extracted core, and it makes the records too long for CI. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -101,7 +101,7 @@ The macro has the following ports.
 
 ## 4. Use
 
-The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and holds each figure to the specification), ngspice 45, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
+The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and holds each figure to the specification), ngspice 45, xschem, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
 
 Two commands do all the set-up on a fresh machine (the Python packages of `requirements.txt`, the netlists from the xschem leaves, the core's GDS and its extraction):
 
@@ -116,6 +116,10 @@ make test    # pytest on the measurements, then signoff run on every configurati
 make layout      # build/gds/lomvco_core.gds from layout/lomvco_core.py; prints the route resistances
 make extracted   # Magic's extraction through signoff, with each device's fingers merged
 make crossings   # the short benches at the four crossings, outside CI; writes doc/crossings.rst
+make model       # build/model/lomvco.osdi from model/lomvco.va (OpenVAF)
+make codesteps   # code steps 3 to 4 and 4 to 3 at ss_hot, outside CI; writes doc/records/codesteps.rst
+make records RUN='...'   # tuning curves and band-select table from the model fitted in the last signoff run
+make plots       # the datasheet's plots in doc/img from the last signoff run, the records and the code steps
 ```
 
 ## 5. Repository
@@ -125,10 +129,12 @@ make crossings   # the short benches at the four crossings, outside CI; writes d
 | `xschem/`           | leaf schematics: pair, tail, filter, bank, fine, buffer          |
 | `spice/`            | core, top level and inductor model                              |
 | `benches/`          | ngspice benches and their Python post scripts; `lib/` holds the bench surroundings and the divider input |
-| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, Leeson estimate, netlist and deck edits) |
+| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, Leeson estimate, model fit and check, records, code steps, netlist and deck edits) |
 | `tests/`            | pytest tests of the measurement code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/`          | sign-off configuration, the locked limits and the pending list  |
 | `layout/`           | KLayout scripts: the core layout and its picture                |
-| `scripts/`          | finger merge of the extraction, crossings table                 |
+| `model/`            | Verilog-A frequency model                                       |
+| `records/`          | configuration of the code-step record, outside CI               |
+| `scripts/`          | finger merge of the extraction, crossings table, model records and code-step record |
 | `crossings/`        | configuration of the crossings, outside CI                      |
-| `doc/`              | design notes, design review table, crossings table, layout picture |
+| `doc/`              | datasheet, design notes, design review table, crossings table, records (`records/`) and plots (`img/`, drawn by `plots.py`) |
