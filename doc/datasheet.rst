@@ -277,10 +277,10 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - model
      - 1 % or less
-     - model: see section 4.4
-     -
-     -
-     - model
+     - 0.398 %
+     - ss_cold
+     - 0.60 %
+     - model against extracted core
    * - phase_noise (stretch)
      - -110 dBc/Hz or less at 1 MHz, tt
      - -114.2 dBc/Hz, estimate
@@ -649,7 +649,13 @@ only while the loop is open (band selection), not while it is locked.
 The full tuning curves and the band-select table are records too long for CI,
 so they come from the Verilog-A model.
 
-.. TUNING-RECORDS ..
+``make records`` sweeps the compiled model with the parameters of the CI
+run of commit c94c8f9 (section 4.4) and writes ``doc/records/tuning.csv``
+(every code from 0.2 to 1.0 V at each corner, with Kvco along the curve) and
+``doc/records/band_select.rst`` (the code and vtune for each 50 MHz from 4.8
+to 5.6 GHz at each corner). These are model figures. Kvco along the curve is
+steepest near 0.35 to 0.4 V at code 0 (-1248 MHz/V at tt, -1329 MHz/V at
+ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7.
 
 .. figure:: img/tuning.png
    :alt: frequency against vtune for the eight codes
@@ -718,7 +724,58 @@ The model maps code and vtune to frequency as a static function, with its
 parameters fitted at each corner. The row model requires it to agree with the
 extracted core within 1 % in frequency at every corner.
 
-.. MODEL-RESULTS ..
+The model bench fits the five parameters at each corner to 11 settled
+transients of the whole VCO on the extracted core and checks the compiled
+model against 6 more at other codes and tune voltages. The table gives its
+figures from the CI run of commit c94c8f9 (``.ci/run`` in a fresh clone,
+SIGNOFF PASS), in fF and V, with the worst check error against the row's 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - C0
+     - Cu
+     - Cf
+     - V0
+     - Vs
+     - error_pct
+     - worst point
+   * - tt
+     - 645.1
+     - 46.04
+     - 71.20
+     - 0.368
+     - 0.255
+     - 0.175 %
+     - code 1, 0.3 V
+   * - ss_cold
+     - 646.8
+     - 51.48
+     - 83.08
+     - 0.422
+     - 0.279
+     - 0.398 %
+     - code 3, 0.2 V
+   * - ss_hot
+     - 645.7
+     - 51.57
+     - 73.08
+     - 0.364
+     - 0.276
+     - 0.231 %
+     - code 3, 0.2 V
+   * - ff_cold
+     - 645.8
+     - 40.57
+     - 65.60
+     - 0.358
+     - 0.229
+     - 0.235 %
+     - code 1, 0.3 V
+
+The worst error, 0.398 % at ss_cold, leaves a margin of 0.60 % to the row.
 
 5. Changes from the 16 nm design
 ================================

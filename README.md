@@ -42,7 +42,7 @@ The table below gives the worst figure of each row of the specification over the
 | power          | 10 mW or less     | 8.49 mW      | tt           | extracted core |
 | function_tt    | 0.3 V or more     | 0.515 V      | tt           | extracted core |
 | function       | 0.3 V or more     | 0.472 V      | ss_hot       | extracted core |
-| model          | 1 % or less       | not built    |              |                |
+| model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core (CI run of c94c8f9) |
 | phase_noise    | -110 dBc/Hz (stretch) | -114.2 dBc/Hz, estimate | tt | extracted core |
 | flicker_corner | 1 MHz (stretch)   | 77 kHz, estimate | tt       | extracted core |
 | core_area      | reported          | 29161 um2    | bounding box | layout         |
