@@ -135,7 +135,8 @@ RUN ?=
 records: model
 	@test -n "$(RUN)" || { echo "name the signoff run: make records RUN='...'"; exit 1; }
 	$(PYTHON) scripts/model_records.py --runs build/signoff/lomvco --run-name "$(RUN)" \
-	    --limits signoff/lomvco.limits.toml --work build/records/model --out doc/records
+	    --limits signoff/lomvco.limits.toml --work build/records/model --out doc/records \
+	    --csv build/records/model/tuning.csv
 
 # ---------------------------------------------------------------------------
 #  Core layout and its LVS netlist
@@ -184,7 +185,7 @@ doc/img/lomvco_core_layout.png: build/gds/lomvco_core.gds layout/lomvco_core_png
 .PHONY: plots
 
 plots:
-	$(PYTHON) doc/plots.py --run build/signoff/lomvco --tuning doc/records/tuning.csv \
+	$(PYTHON) doc/plots.py --run build/signoff/lomvco --tuning build/records/model/tuning.csv \
 	    --records build/records --out doc/img
 
 clean:

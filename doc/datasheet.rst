@@ -170,22 +170,16 @@ them, so no higher rating is given.
 2. Results
 ==========
 
-Every figure in this datasheet comes from one of two runs of ``signoff run
-signoff/lomvco.toml`` on the same inputs, unless it names another.
-
-- The CI run is ``.ci/run`` in a fresh clone of commit ab3839d, with an empty
-  HOME, on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not
-  built).
-- The local run was started at 2026-12-23 08:30 UTC in the working tree, and
-  its folder ``build/signoff/lomvco`` holds the waveforms and spectra that the
-  plots are drawn from. The hashes of the decks and SPICE files in its
-  ``report.json`` equal those of commit ab3839d, and it gives every row the
-  same figure as the CI run, to the digits given here.
-
-In both runs the core is the extracted layout (Magic's extraction with each
-device's fingers merged), and the fine capacitors, buffer and inductor are
-schematic. The sign-off tool labels such rows "met on the schematic", since
-two cells of the netlist have no layout.
+Every figure in this datasheet comes from one run unless it names another:
+``.ci/run`` in a fresh clone of commit c94c8f9, with an empty HOME, on
+2026-12-23, which ended SIGNOFF PASS on ``signoff/lomvco.toml`` and
+``signoff/lomvco_core.toml`` (the CI run). Its folder
+``build/signoff/lomvco`` in that clone holds the waveforms and spectra that
+the plots are drawn from. In that run the core is the extracted layout
+(Magic's extraction with each device's fingers merged), and the fine
+capacitors, buffer and inductor are schematic. The sign-off tool labels such
+rows "met on the schematic", since two cells of the netlist have no layout.
+Figures of the model are marked as such.
 
 2.1 Rows of the specification
 -----------------------------
@@ -377,7 +371,7 @@ where band_overlap still holds with 128 and 186 MHz. The crossings table
 ---------------
 
 Kvco is the slope from vtune = 0.2 V to 1.0 V at each code, from the band
-bench of the local run (extracted core), in MHz/V. It is negative because the
+bench of the CI run (extracted core), in MHz/V. It is negative because the
 frequency falls as vtune rises.
 
 .. list-table::
@@ -527,7 +521,7 @@ tail terms are known to a few dB only.
    :alt: phase-noise estimate by term against offset, tt, code 4
 
    Phase-noise estimate by term from 10 kHz to 10 MHz at tt, code 4 and
-   vtune 0.6 V, drawn from the phasenoise outputs of the local run
+   vtune 0.6 V, drawn from the phasenoise outputs of the CI run
    (``build/signoff/lomvco/spec/phasenoise/tt``, extracted core, fine
    capacitors and buffer schematic). Each term is recomputed over offset from
    the bench's own files and agrees with its printed 1 MHz figure within
@@ -542,7 +536,7 @@ tail terms are known to a few dB only.
 
 The startup bench runs code 7 at vtune 1.0 V, the slowest start, with en rising
 in 100 ps and about 1 mV of differential charge on the tank, once of each
-sign. The table gives the local run's figures at each corner (extracted core).
+sign. The table gives the CI run's figures at each corner (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +576,7 @@ start.
    :alt: start-up envelope from +1 mV and -1 mV at ss_hot
 
    Start-up at ss_hot from +1 mV and -1 mV, drawn from the startup outputs of
-   the local run (``build/signoff/lomvco/spec/startup/ss_hot``, extracted core,
+   the CI run (``build/signoff/lomvco/spec/startup/ss_hot``, extracted core,
    fine capacitors and buffer schematic). Top, the largest tank swing in each
    0.25 ns over the whole 120 ns. Bottom, the last 2 ns of both runs.
 
@@ -650,8 +644,9 @@ The full tuning curves and the band-select table are records too long for CI,
 so they come from the Verilog-A model.
 
 ``make records`` sweeps the compiled model with the parameters of the CI
-run of commit c94c8f9 (section 4.4) and writes ``doc/records/tuning.csv``
-(every code from 0.2 to 1.0 V at each corner, with Kvco along the curve) and
+run of commit c94c8f9 (section 4.4) and writes ``build/records/model/tuning.csv``
+(every code from 0.2 to 1.0 V at each corner, with Kvco along the curve; a
+data file, not committed) and
 ``doc/records/band_select.rst`` (the code and vtune for each 50 MHz from 4.8
 to 5.6 GHz at each corner). These are model figures. Kvco along the curve is
 steepest near 0.35 to 0.4 V at code 0 (-1248 MHz/V at tt, -1329 MHz/V at
@@ -661,10 +656,10 @@ ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7.
    :alt: frequency against vtune for the eight codes
 
    Frequency against vtune for the eight codes at tt, with the other corners
-   as thin lines, from the Verilog-A model (``doc/records/tuning.csv``).
+   as thin lines, from the Verilog-A model (``build/records/model/tuning.csv``).
 
 The band bench gives the two ends of every band on transistors. Its figures
-from the local run (extracted core) are given below, in GHz from vtune = 1.0 V
+from the CI run (extracted core) are given below, in GHz from vtune = 1.0 V
 to 0.2 V.
 
 .. list-table::
@@ -806,13 +801,13 @@ gives what changed and why. The 16 nm figures are those of that section.
      - 1.2 nH, Q = 18 at 5 GHz
      - 1.2 nH, Q = 10 at 5 GHz (two 0.375 nH halves with k = 0.6 and
        1.885 ohm each); loaded tank Q 8.7 and Rp 327 ohm at tt, code 4
-       (phasenoise, local run)
+       (phasenoise, CI run)
      - the specification's inductor model. The lower Rp needs more gm for a
        start margin of 2.5 at slow process and 1.08 V
    * - pair and tail current
      - NMOS 24 um / 30 nm (gm about 12 mS), tail 4 mA, 6 mW budget
      - NMOS 2 x 160 um / 0.13 um. Tail 4.74 mA at code 4, tt (phasenoise,
-       local run), with a b2 segment for codes 4 to 7. 8.49 mW at tt against
+       CI run), with a b2 segment for codes 4 to 7. 8.49 mW at tt against
        10 mW
      - gm_margin reaches 2.74 at ss_hot with the fine capacitors' channel
        loss counted. One tail current cannot hold 0.4 to 1.3 V across the
@@ -855,6 +850,7 @@ top edge.
    :width: 280px
 
    Layout of the core, drawn by ``layout/lomvco_core_png.py`` from the GDS
-   that ``make layout`` builds at commit ab3839d: the pair at the top, the
+   that ``make layout`` builds (layout script unchanged since commit ab3839d):
+   the pair at the top, the
    bank below it, the tail's switches and logic, the tail array and the 8 pF
    filter at the bottom.

@@ -778,6 +778,11 @@ set to 0.5 %.
 5.2 Planted fault
 -----------------
 
+The first cut of the fault changed the layout's unit-to-bit table alone. Its
+build failed, since ``signoff extract`` checks LVS before it extracts, and a
+fault whose build fails catches nothing. The patch now makes the same slip in
+the bank schematic too.
+
 The model's binary weights are the one thing that it holds the bank to. The
 fault ``tests/faults/bank_unit_bit.patch`` switches bank unit 3 by b0's line
 in place of b1's, in both the bank schematic and the layout, so LVS and
@@ -790,9 +795,9 @@ digits, scratch run at tt), and the check points move: the error reached
 ----------------
 
 ``make records RUN=...`` sweeps the compiled model with the parameters that
-the model bench fitted in the named run, and writes ``doc/records/tuning.csv``
+the model bench fitted in the named run, and writes ``build/records/model/tuning.csv``
 (every code from 0.2 to 1.0 V at each corner, with Kvco) and
 ``doc/records/band_select.rst`` (the code for each 50 MHz from 4.8 to
-5.6 GHz). These are model figures. Kvco along the curve peaks near 0.35 V,
-where the fine NMOS passes through its threshold, at about twice its mean
-over the tune range.
+5.6 GHz). These are model figures. Kvco along the curve peaks near 0.35 V
+at code 0, at about twice its mean over the tune range (-1248 MHz/V at tt
+against a mean of -596 MHz/V).

@@ -190,7 +190,9 @@ come from the runs that the README's table names.
        point
      - band prints each gate's offset and the drift between 12 to 16 ns and
        16 to 20 ns for every point; the project's row gate_offset holds the
-       offset at 4 mV at every corner
+       offset at 4 mV at every corner. The model bench runs its fit and check
+       transients the same way and stops when a gate sits more than 4 mV from
+       vtune (row model, CI run of c94c8f9)
    * - C3
      - the estimate took the pair's device 1/f corner (11.8 MHz) and left out
        the tail flicker through pushing and the tune resistors

@@ -109,7 +109,8 @@ def main():
     parser.add_argument("--run-name", required=True, help="the run, as the records name it")
     parser.add_argument("--limits", type=Path, required=True, help="limits file that names the corners")
     parser.add_argument("--work", type=Path, required=True)
-    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--out", type=Path, required=True, help="folder of the band-select table")
+    parser.add_argument("--csv", type=Path, required=True, help="the tuning curves, a data file kept out of the repository")
     arguments = parser.parse_args()
 
     if not arguments.run_name.strip():
@@ -130,7 +131,8 @@ def main():
               f"Model: model/lomvco.va with the parameters fitted by the model bench in {arguments.run_name}.",
               "These are model figures, not transistor runs."]
     arguments.out.mkdir(parents=True, exist_ok=True)
-    write_csv(arguments.out / "tuning.csv", banner, tables)
+    arguments.csv.parent.mkdir(parents=True, exist_ok=True)
+    write_csv(arguments.csv, banner, tables)
     write_table(arguments.out / "band_select.rst", banner, tables, vdds)
 
 

@@ -26,7 +26,7 @@ The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn a
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit ab3839d, with an empty HOME, on 2026-12-23 (verdict SIGNOFF OPEN, since the model row is not built). In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit c94c8f9, with an empty HOME, on 2026-12-23 (verdict SIGNOFF PASS). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
@@ -84,7 +84,7 @@ The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_c
 
 The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) are run by `make crossings`, outside CI, on the same netlists; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.767 GHz at ff_cold_wcs, least overlap 128 MHz at ff_hot_lv). The project's fine_range misses at two of them (82.0 fF at ff_hot_lv, 98.7 fF at ss_hot_bcs) and stands in `signoff/pending`; power, a row of tt alone, reads 10.27 mW at ff_cold_wcs.
 
-The same run took 803 s of wall time for the whole of `.ci/run` on 8 cores, 753 s of it in the rows of `signoff/lomvco.toml`. Its transient benches took 1.67 million steps at 2.1 to 3.2 ms a step (step_us and steps in each bench's output); the band runs, 185,000 steps at each corner, are the longest.
+The same run took 1528 s of wall time for the whole of `.ci/run` on 8 cores: 1167 s in the rows of `signoff/lomvco.toml` and 313 s in its two planted faults. Its transient benches took 1.65 million steps (steps in each post script's output) and the model bench 0.69 million (its ngspice logs), at 2.5 to 5.9 ms a step; the band runs and the model bench are the longest.
 
 ## 3. Ports
 
