@@ -56,7 +56,7 @@ def points(rows, name="points"):
         raise MeasurementError(f"{name} hold a code outside 0 to 7")
     if np.any(hertz <= 0.0):
         raise MeasurementError(f"{name} hold a frequency that is not positive")
-    keys = [key for key in zip(codes.astype(int).tolist(), np.round(tunes, TUNE_DECIMALS).tolist())]
+    keys = point_keys(codes, tunes)
     if len(set(keys)) != len(keys):
         raise MeasurementError(f"{name} hold a point twice")
     return codes.astype(int), tunes, hertz

@@ -86,7 +86,7 @@ def write_table(path, banner, tables, vdds):
     lines = [f".. {banner[0]}"] + [f"   {line}" for line in banner[1:]] + [""]
     lines += [
         "The table gives the band code for each 50 MHz from 4.8 to 5.6 GHz at each corner, and",
-        f"the vtune at which the model reaches it. Of the codes that reach a frequency, the one",
+        "the vtune at which the model reaches it. Of the codes that reach a frequency, the one",
         f"whose vtune lies nearest {CENTER} V is taken.",
         "",
         ".. list-table::",
