@@ -123,7 +123,8 @@ def main():
 
     emit("gate_peak_vdd_v", max(rail_peak(folder, code) for code in RAIL_CODES))
 
-    emit_step_time(folder, len(CODES) * len(TUNES) + len(RAIL_CODES))
+    # a calibration run for each tune end comes before its band runs
+    emit_step_time(folder, len(CODES) * len(TUNES) + len(RAIL_CODES) + len(TUNES))
 
 
 if __name__ == "__main__":

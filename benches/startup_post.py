@@ -9,12 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from lomvco_meas import correlation, load_wrdata, ripple_pct, t90
+from lomvco_meas import MeasurementError, correlation, load_wrdata, mean_and_swing, ripple_pct, t90
 from lomvco_meas.bench import emit, emit_step_time, run_dir
 
 T_EDGE = 20e-12 + 50e-12
 FINAL = (100e-9, 120e-9)
 PHASE = (115e-9, 120e-9)
+OPEN_WINDOW = (60e-9, 200e-9)
 
 
 def main():
@@ -34,7 +35,16 @@ def main():
     follow = -correlation(*runs["plus"], *runs["minus"], *PHASE)
     emit("phase_follow", follow)
 
-    emit_step_time(folder, 2)
+    # ibias open, en high
+    wave = load_wrdata(folder / "startup_open.txt")
+    supply = -wave["i(vvdd)"]
+    mean, swing = mean_and_swing(wave["time"], supply, *OPEN_WINDOW)
+    if mean <= 0.0:
+        raise MeasurementError(f"supply current with ibias open reads {mean:.3g} A; vvdd's sign is wrong")
+    emit("open_mean_ma", mean * 1e3)
+    emit("open_swing_ma", swing * 1e3)
+
+    emit_step_time(folder, 3)
 
 
 if __name__ == "__main__":

@@ -43,6 +43,9 @@ TAIL_NMOS = [
     ("mb2n",    "nmos", 40.0, 0.13, 8, "gate",        "tail.b2_buf",  "gate_b2"),
     ("mdetpd",  "nmos", 0.5,  8.0,  1, "detect",      "vdd",          "vss"),
     ("mkinvn",  "nmos", 1.0,  0.13, 1, "kick_on",     "detect",       "vss"),
+    ("mkarmn",  "nmos", 1.0,  0.13, 1, "kick_on",     "kick_done",    "vss"),
+    ("mdonen1", "nmos", 1.0,  0.13, 1, "kick_done",   "kick_on",      "vss"),
+    ("mdonen2", "nmos", 1.0,  0.13, 1, "kick_done",   "tail.en_n",    "vss"),
     ("mkick",   "nmos", 1.5,  0.13, 1, "gate",        "kick_on",      "kick_mid"),
     ("mken",    "nmos", 1.5,  0.13, 1, "kick_mid",    "tail.en_buf",  "vss"),
 ]
@@ -54,7 +57,10 @@ TAIL_PMOS = [
     ("menp",    "pmos", 8.0,  0.13, 2, "gate",        "tail.en_n",    "ibias"),
     ("moff",    "pmos", 4.0,  0.13, 2, "gate",        "tail.en_buf",  "vdd"),
     ("moffb2",  "pmos", 4.0,  0.13, 2, "gate_b2",     "tail.b2_buf",  "vdd"),
-    ("mkinvp",  "pmos", 1.0,  0.13, 1, "kick_on",     "detect",       "vdd"),
+    ("mkinvp",  "pmos", 1.0,  0.13, 1, "kick_pu",     "detect",       "vdd"),
+    ("mkarmp",  "pmos", 1.0,  0.13, 1, "kick_on",     "kick_done",    "kick_pu"),
+    ("mdonep1", "pmos", 1.0,  0.13, 1, "done_pu",     "kick_on",      "vdd"),
+    ("mdonep2", "pmos", 1.0,  0.13, 1, "kick_done",   "tail.en_n",    "done_pu"),
 ]
 # the b2 gate switch has its well on gate_b2, so it gets a well of its own
 TAIL_B2P = ("mb2p", "pmos", 40.0, 0.13, 8, "gate_b2", "tail.b2_n", "gate")

@@ -187,6 +187,23 @@ def imbalance_pct(t, vp, vn, t_start, t_stop):
     return float(abs(swing_p - swing_n) / (0.5 * (swing_p + swing_n)) * 100.0)
 
 
+def mean_and_swing(t, v, t_start, t_stop):
+    """Time-weighted mean and peak-to-peak of v over [t_start, t_stop], as (mean, swing).
+
+    The mean integrates v over the simulator's uneven steps, so a burst sampled densely does
+    not outweigh the quiet time between bursts. At least 16 samples must lie in the window.
+    """
+    t, v = trace(t, v)
+    start, stop = window(t, t_start, t_stop)
+    inside_t, inside_v = _cut(t, (v,), start, stop)
+    if inside_t.size < MIN_WINDOW_SAMPLES:
+        raise MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s holds {inside_t.size} samples, "
+            f"at least {MIN_WINDOW_SAMPLES} needed")
+    area = float(np.sum(0.5 * (inside_v[1:] + inside_v[:-1]) * np.diff(inside_t)))
+    return area / float(inside_t[-1] - inside_t[0]), float(inside_v.max() - inside_v.min())
+
+
 # ----------------------------------------------------------------------------
 #  Start-up
 # ----------------------------------------------------------------------------

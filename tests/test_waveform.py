@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lomvco_meas import (MeasurementError, correlation, diff_peak, envelope, frequency,
-                         imbalance_pct, ripple_pct, t90, zero_crossings)
+                         imbalance_pct, mean_and_swing, ripple_pct, t90, zero_crossings)
 
 F0 = 5.2e9
 OMEGA = 2.0 * np.pi * F0
@@ -167,6 +167,45 @@ def test_ripple_of_modulated_envelope():
 
 
 # ----------------------------------------------------------------------------
+#  Mean and swing
+# ----------------------------------------------------------------------------
+
+def bursts(time, low=0.5e-3, high=2.7e-3, period=40e-9, width=10e-9):
+    return np.where(np.mod(time, period) < width, high, low)
+
+
+def test_mean_and_swing_of_bursts():
+    # sampled ten times more densely inside the bursts, as the simulator steps there
+    quiet = np.arange(0.0, 200e-9, 1e-9)
+    busy = np.concatenate([np.arange(start, start + 10e-9, 0.1e-9) for start in np.arange(0.0, 200e-9, 40e-9)])
+    time = np.unique(np.concatenate((quiet, busy, [200e-9])))
+
+    mean, swing = mean_and_swing(time, bursts(time), 40e-9, 200e-9)
+    assert mean == pytest.approx(0.5e-3 + 2.2e-3 / 4, rel=0.02)
+    assert swing == pytest.approx(2.2e-3, rel=1e-6)
+
+
+def test_mean_and_swing_keep_sign():
+    time = uneven_time(100e-9, seed=20)
+    mean, swing = mean_and_swing(time, -1.3e-3 + 0.2e-3 * np.sin(OMEGA * time), 10e-9, 90e-9)
+    assert mean == pytest.approx(-1.3e-3, rel=0.01)
+    assert swing == pytest.approx(0.4e-3, rel=0.01)
+
+
+def test_mean_and_swing_of_steady_current():
+    time = uneven_time(100e-9, seed=21)
+    mean, swing = mean_and_swing(time, np.full(time.size, 15e-6), 10e-9, 90e-9)
+    assert mean == pytest.approx(15e-6)
+    assert swing == 0.0
+
+
+def test_mean_and_swing_need_samples():
+    time = np.linspace(0.0, 200e-9, 21)
+    with pytest.raises(MeasurementError, match="samples"):
+        mean_and_swing(time, bursts(time), 100e-9, 200e-9)
+
+
+# ----------------------------------------------------------------------------
 #  Comparison of two runs
 # ----------------------------------------------------------------------------
 
@@ -233,6 +272,7 @@ MEASUREMENTS = {
     "zero_crossings": zero_crossings,
     "imbalance_pct": lambda time, wave: imbalance_pct(time, wave, np.zeros(np.size(time)), 1e-9, 9e-9),
     "correlation": lambda time, wave: correlation(time, wave, *clean_trace(), 1e-9, 9e-9),
+    "mean_and_swing": lambda time, wave: mean_and_swing(time, wave, 1e-9, 9e-9),
 }
 
 
@@ -254,6 +294,8 @@ def test_bad_window_raises(limits):
         ripple_pct(time, wave, limits)
     with pytest.raises(MeasurementError):
         imbalance_pct(time, wave, -wave, *limits)
+    with pytest.raises(MeasurementError):
+        mean_and_swing(time, wave, *limits)
 
 
 def test_window_must_be_a_pair():

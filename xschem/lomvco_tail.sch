@@ -256,7 +256,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -10 0 1 {name=l77 lab=kick_on}
+C {devices/lab_pin.sym} 1160 -10 0 1 {name=l77 lab=kick_pu}
 C {devices/lab_pin.sym} 1160 -70 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 1120 -40 0 0 {name=l79 lab=detect}
 C {devices/lab_pin.sym} 1160 -40 0 1 {name=l80 lab=vdd}
@@ -296,6 +296,79 @@ C {devices/lab_pin.sym} 1320 10 0 1 {name=l89 lab=kick_mid}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 1280 40 0 0 {name=l91 lab=en_buf}
 C {devices/lab_pin.sym} 1320 40 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -40 0 0 {name=MKARMP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -10 0 1 {name=l321 lab=kick_on}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l322 lab=kick_pu}
+C {devices/lab_pin.sym} 1480 -40 0 0 {name=l323 lab=kick_done}
+C {devices/lab_pin.sym} 1520 -40 0 1 {name=l324 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 40 0 0 {name=MKARMN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 10 0 1 {name=l325 lab=kick_on}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 1480 40 0 0 {name=l327 lab=kick_done}
+C {devices/lab_pin.sym} 1520 40 0 1 {name=l328 lab=vss}
+T {kick latch: kick_done sets on the first detect and clears while en is low, so with ibias open the kick fires once and the tail stays off; minimum devices, kick_on is already high at the enable edge} 1500 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -40 0 0 {name=MDONEP1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -10 0 1 {name=l329 lab=done_pu}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 1680 -40 0 0 {name=l331 lab=kick_on}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l332 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -40 0 0 {name=MDONEP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -10 0 1 {name=l333 lab=kick_done}
+C {devices/lab_pin.sym} 1880 -70 0 1 {name=l334 lab=done_pu}
+C {devices/lab_pin.sym} 1840 -40 0 0 {name=l335 lab=en_n}
+C {devices/lab_pin.sym} 1880 -40 0 1 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 40 0 0 {name=MDONEN1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 10 0 1 {name=l337 lab=kick_done}
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 1680 40 0 0 {name=l339 lab=kick_on}
+C {devices/lab_pin.sym} 1720 40 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 40 0 0 {name=MDONEN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 10 0 1 {name=l341 lab=kick_done}
+C {devices/lab_pin.sym} 1880 70 0 1 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 1840 40 0 0 {name=l343 lab=en_n}
+C {devices/lab_pin.sym} 1880 40 0 1 {name=l344 lab=vss}
 T {main segment, 36 units: 3.45 mA at tt, 3.15 mA at ss_cold; 41 units gave 9.3 mW at tt} 300 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MMAIN1
 l=0.3u
