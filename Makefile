@@ -7,7 +7,8 @@ PDK      ?= ihp-sg13g2
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-LEAVES   := lomvco_pair lomvco_tail lomvco_filter lomvco_bank lomvco_fine lomvco_buf
+LEAVES   := lomvco_pair lomvco_tail lomvco_filter lomvco_bank lomvco_fine lomvco_buf \
+            lomvco_prescaler lomvco_cmldiv lomvco_cml2cmos lomvco_cmosdiv
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 export PDK_ROOT PDK
@@ -58,27 +59,42 @@ signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted model
 
 CROSSING_CONFIG  := crossings/lomvco_crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := gneg tailnoise startup function power tuneport band
+CROSSING_BENCHES := gneg tailnoise startup function power tuneport chain band
 CROSSING_RUNS    := build/crossings
+
+# vdd_div 0.1 V from vdd: the chain's benches only
+SUPPLY_CORNERS   := ss_hot_div_hi ff_cold_div_lo
+SUPPLY_BENCHES   := chain power
 
 .PHONY: crossings crossings-table
 
-# The four crossings run side by side, two benches at a time each, so the
-# target takes 8 cores. A failed corner does not stop the others, so the table
-# shows every failure before the target exits non-zero.
+space := $(subst ,, )
+
+# one corner's benches into its log, with its start and exit
+define crossing_run
+( log=$(CROSSING_RUNS)/$$corner.log; start=$$(date +%s); \
+  echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $$log; \
+  signoff sim $(CROSSING_CONFIG) $(1) --corner $$corner -j 2 \
+      --out $(CROSSING_RUNS)/$$corner >> $$log 2>&1; \
+  echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $$log )
+endef
+
+# The four crossings run side by side, two benches at a time each, and the
+# two supply cases after them, so the target takes 8 cores. A failed corner
+# does not stop the others, so the table shows every failure before the
+# target exits non-zero.
 crossings: setup netlist extracted
 	@rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
 	@{ echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
 	   git status --porcelain --untracked-files=no -- xschem spice benches layout scripts signoff crossings 2>/dev/null \
 	       | sed 's/^.. /changed /'; } > $(CROSSING_RUNS)/source.txt
 	@for corner in $(CROSSING_CORNERS); do \
-	    ( log=$(CROSSING_RUNS)/$$corner.log; start=$$(date +%s); \
-	      echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $$log; \
-	      signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 2 \
-	          --out $(CROSSING_RUNS)/$$corner >> $$log 2>&1; \
-	      echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $$log ) & \
+	    $(call crossing_run,$(CROSSING_BENCHES)) & \
 	done; wait
-	@for corner in $(CROSSING_CORNERS); do \
+	@for corner in $(SUPPLY_CORNERS); do \
+	    $(call crossing_run,$(SUPPLY_BENCHES)) & \
+	done; wait
+	@for corner in $(CROSSING_CORNERS) $(SUPPLY_CORNERS); do \
 	    echo "=== signoff sim at $$corner"; \
 	    grep '^row ' $(CROSSING_RUNS)/$$corner.log || tail -n 5 $(CROSSING_RUNS)/$$corner.log; \
 	done
@@ -86,7 +102,8 @@ crossings: setup netlist extracted
 
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) \
-	    --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) --out doc/crossings.rst
+	    --corners $(CROSSING_CORNERS) $(foreach corner,$(SUPPLY_CORNERS),$(corner)=$(subst $(space),+,$(SUPPLY_BENCHES))) \
+	    --benches $(CROSSING_BENCHES) --out doc/crossings.rst
 
 # ---------------------------------------------------------------------------
 #  Band code steps while running, outside CI
@@ -104,6 +121,23 @@ codesteps: setup netlist extracted
 	signoff sim $(RECORD_CONFIG) codestep --corner ss_hot --out $(RECORD_RUNS)
 	$(PYTHON) scripts/codestep_record.py --run $(RECORD_RUNS)/spec/codestep/ss_hot \
 	    --corner ss_hot --out doc/records/codesteps.rst
+
+# ---------------------------------------------------------------------------
+#  Prescaler input sensitivity, outside CI
+# ---------------------------------------------------------------------------
+
+SENSITIVITY_CORNERS := tt ss_hot ff_cold
+
+.PHONY: sensitivity
+
+sensitivity: setup netlist extracted
+	@rm -rf $(RECORD_RUNS)/sensitivity && mkdir -p $(RECORD_RUNS)/sensitivity
+	@for corner in $(SENSITIVITY_CORNERS); do \
+	    signoff sim $(RECORD_CONFIG) sensitivity --corner $$corner \
+	        --out $(RECORD_RUNS)/sensitivity/$$corner > $(RECORD_RUNS)/sensitivity/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/sensitivity_record.py --runs $(RECORD_RUNS)/sensitivity \
+	    --corners $(SENSITIVITY_CORNERS) --out doc/records/sensitivity.rst
 
 netlist: $(NETLISTS)
 

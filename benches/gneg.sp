@@ -12,7 +12,7 @@ lomvco gneg: pair negative conductance against the loaded tank loss
 * in this bench only, so that their channel loss is counted in the tank.
 
 .param code=7 vt=1.0 en0=1 ten=10p kick=0 vcm=0.6
-.include benches/lib/rig.spice
+.include benches/lib/rig_linear.spice
 .option method=gear reltol=1e-4
 
 * differential probe on the tank

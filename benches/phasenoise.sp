@@ -17,7 +17,7 @@ lomvco phasenoise: terms of the phase-noise estimate at codes 4 and 0
 
 .param code=4 vt=0.6 en0=1 ten=10p kick=0 vcm=0.6
 .param gate_lead=0.1
-.include benches/lib/rig.spice
+.include benches/lib/rig_linear.spice
 .option method=gear reltol=1e-4
 .ic v(xdut.xfine.gp)={vt + gate_lead} v(xdut.xfine.gn)={vt + gate_lead}
 

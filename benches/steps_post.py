@@ -1,5 +1,5 @@
 # ============================================================================
-#  steps_post.py  time per transient step of a one-run bench
+#  steps_post.py  time per transient step of a bench's runs
 # ============================================================================
 
 import sys
@@ -11,7 +11,9 @@ from lomvco_meas.bench import emit_step_time, run_dir
 
 
 def main():
-    emit_step_time(run_dir(), 1)
+    if len(sys.argv) != 2 or not sys.argv[1].isdigit():
+        raise SystemExit("usage: steps_post.py RUNS")
+    emit_step_time(run_dir(), int(sys.argv[1]))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ lomvco tailnoise: tail noise at the center tap with and without the filter
 * connections, since the extracted core renames its devices.
 
 .param code=0 vt=0.2 en0=1 ten=10p kick=0
-.include benches/lib/rig.spice
+.include benches/lib/rig_linear.spice
 .option method=gear reltol=1e-4
 
 .subckt vco_nofilter vdd vss ibias en b2 b1 b0 vtune outp outn ct

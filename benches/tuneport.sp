@@ -4,7 +4,7 @@ lomvco tuneport: fine gate settling, tuning slope, FM noise and load of the gate
 * =============================================================================
 
 .param code=4 vt=0.575 en0=1 ten=10p kick=0.6p
-.include benches/lib/rig.spice
+.include benches/lib/rig_linear.spice
 .option method=gear reltol=1e-4
 .ic v(xdut.xfine.gp)={vt + 0.1} v(xdut.xfine.gn)={vt + 0.1}
 

@@ -44,6 +44,15 @@ quotes, unless a row names another run.
    * - the b2 segment lagged the gate line
      - the b2 gate switch was nearly off between 0.45 and 0.6 V at ss_cold
      - switch widened to 40 um, its PMOS well tied to the b2 gate line
+   * - with ibias open and en high the supply current ran in 15 to 40 ns
+       bursts (0.27 to 1.77 mA at tt, 0.55 to 2.77 mA at ff_cold, scratch
+       runs at code 7, vtune 1.0 V)
+     - with no reference the gate line drifts back up, the detector turns
+       off and the kick pulls the line down again, a relaxation loop
+     - the kick's inverter became a latch: kick_done rises once the detector
+       trips and holds kick_on low until en falls, so the kick fires once per
+       enable (0.021 mA mean and 0.025 mA peak to peak at tt afterwards, same
+       scratch runs); row open_reference
 
 1.2 Buffer
 ----------
@@ -328,6 +337,24 @@ offset is the measure of settling and not the drift.
      - the Makefile extracts through a copy of the core's configuration
        without its ``[[cell]]`` entry (``build/extract_core.toml``), and the
        merged netlist is rebuilt when its merge code changes
+   * - band at ss_cold and vtune 0.2 V drifted -153 to -246 ppm between its
+       two read windows while the gate offsets read about 1 mV
+     - the fixed 0.1 V gate lead left the fine gates 36 to 53 mV low
+       (4.6 ns to settle) and the off bank plates started 30 to 35 mV above
+       ct (28 ns); the right lead moves by corner and tune end, so no single
+       value serves
+     - a 10 ns run at code 0 for each tune end measures the plate drop and
+       the gate offset; every band run starts its off plates from it and
+       refines the gate lead code by code (drift -43 to +21 ppm at ss_cold,
+       0.2 V, in a ``signoff sim`` of band at ss_cold)
+   * - a fitted gate lead from the offset at 6 to 8 ns under-corrected by
+       about 10 mV
+     - the tank's common mode is still falling before about 4 ns
+     - the lead is taken back to t = 0 along the gate's own measured decay
+   * - a plain time average of the two gates in a ``meas`` read -0.066 mV
+       where the whole-cycle mean is -0.142 mV
+     - the window cut the last cycle
+     - whole-cycle windows found with ``meas when``
    * - the crossings table refused every crossing's log
      - signoff sim cuts a long figure list and ends it with 'and N more',
        which the parser took for a garbled figure
@@ -801,3 +828,122 @@ the model bench fitted in the named run, and writes ``build/records/model/tuning
 5.6 GHz). These are model figures. Kvco along the curve peaks near 0.35 V
 at code 0, at about twice its mean over the tune range (-1248 MHz/V at tt
 against a mean of -596 MHz/V).
+
+6. Divider chain
+================
+
+The chain's leaves were sized in scratch runs of each leaf, or of the
+prescaler driving the second divider, at the four sign-off corners, outside
+the repository, with the buffer replaced by a sine behind 300 ohm and each
+output loaded with its next stage and an estimated wire. Figures of the
+whole circuit come from ``signoff sim`` of the chain bench in scratch
+folders, or from the CI run that the README quotes, where a row says so.
+
+6.1 Prescaler and second divider
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the first latches (6 and 8 um pairs, 600 ohm) settled to the balanced
+       state at tt
+     - latch gain gm R near 1: gm/Id is only 7 to 10 /V at 20 to 40 uA/um
+     - more swing and wider hold pairs
+   * - the second divider, DC-coupled from the prescaler, never steered its
+       tail
+     - at the prescaler's common mode (vdd_div - 0.19 V) both clock devices
+       sat on in triode
+     - both CML stages take their clock through cmim with the clock gates
+       biased from an rppd divider of vdd_div; this also holds with vdd_div
+       0.1 V from vdd, where a DC-coupled clock pair ran into triode
+   * - tails 13 % low
+     - the reference diode sat at 0.35 to 0.43 V against 0.15 to 0.2 V on the
+       tails, and DIBL took the difference
+     - an rppd in series with the reference diode brings its drain to the
+       tails' voltage
+   * - a clock bias of vdd_div less a mirrored current times a resistor left
+       the tails 0.04 to 0.07 V at the ss corners (0.6 to 0.7 mA of 1 mA)
+     - the bias fell with the current it set
+     - clock bias from a plain divider of vdd_div
+   * - the prescaler failed at 6.2 GHz at ss_cold and ss_hot, and in the
+       whole circuit at code 0 at tt (``signoff sim`` of chain); the free
+       running frequency was 4.6 GHz, input equivalent, at the ss corners
+     - each output carried about 72 fF at ss_hot (wire 11, second divider
+       12, own hold pair 30, next latch 13 fF); 16 um hold pairs loaded
+       their own outputs, and a 30 fF estimate for the SerDes clock input on
+       I and Q stopped the prescaler at tt
+     - hold pair 12 um; second divider's clock cmim 54 fF (input 11 fF) and
+       its latches at 0.2 mA with 1.8 kohm; prescaler clock cmim 144 fF and
+       clock bias 0.82 vdd_div; I and Q specified into 10 fF each. More
+       current (0.6 mA a latch with 630 ohm) or 10 um pairs bought nothing
+       because the wire and the next stage dominate
+   * - a prescaler without a tail, clock sources at vss: 0.026 V swing from
+       0.2 V at ss_hot, 6.2 GHz
+     - the clock devices only modulate their own current instead of
+       steering it between track and hold
+     - kept the tail
+   * - a clock pair of 2 or 3 um in the second divider lost lock at ss_hot
+     - too small to steer the tail from 0.17 V of prescaler swing
+     - 4 um
+   * - in simulation a latch held its balanced operating point forever
+     - the circuit is symmetric, and nothing breaks the tie without
+       mismatch or noise
+     - the benches start the latch outputs tipped (``.ic`` in the rigs)
+   * - an unbiased dummy on Q would load it about 4 fF less than the second
+       divider loads I
+     - a CML input's capacitance falls with its tail off
+     - Q drives a running copy of the second divider; the VCO benches lump
+       both as 11.5 fF
+
+6.2 Converter and CMOS divider
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - AC-coupled self-biased inverters gave no output at ss_cold
+     - their self-bias current there is about 2 uA per 1/2 um inverter,
+       twelve times less than at tt, so each stage had a gain of 0.2 to 0.5
+     - a current-biased NMOS pair, DC-coupled, with diode loads mirrored
+       into a push-pull stage and two inverters
+   * - the push-pull stage with a 1:1 NMOS mirror gave 58 to 64 % duty at
+       ss_cold
+     - the extra mirror hop delays the falling edge by about 50 ps
+     - mirror ratio 2.5 to 2.25 (a steep optimum: 2.4 um gave 56 %, 2.6 um
+       50 %, 3.4 um stopped the output)
+   * - a scratch pulse source of 1/1.55 GHz stopped with 'timestep too small'
+     - an unrounded period put an edge end between time points
+     - periods rounded to whole picoseconds
+
+6.3 Chain benches
+-----------------
+
+The transient benches of the VCO (band, startup, imbalance, function,
+model, codestep) load the buffer with the real prescaler, its bias mirror and
+its I and Q wire, with the second divider's running input on I and Q lumped
+as 11.5 fF (``benches/lib/prescaler_load.spice``). power and chain run the
+whole circuit (``benches/lib/rig_clk.spice``). gneg, tailnoise, phasenoise
+and tuneport keep the lumped divider input (``benches/lib/rig_linear.spice``)
+because their AC and noise analyses linearise at the operating point, where
+a CML latch sits balanced and stands for no state of its clocked load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the chain's current with en low read -0.99 uA, a current into vdd_div
+     - the rig's ``.ic`` tips the latch outputs at the operating point, and
+       the first nanoseconds of the run relax them through their loads
+     - power reads the disabled current over 30 to 40 ns (0.22 uA in a
+       scratch run at tt)

@@ -289,3 +289,125 @@ come from the runs that the README's table names.
      - minor
      - every transient bench prints its steps and time a step
      - ``.ci/run`` prints its time, recorded in the README
+
+4. Review of the drawn core and the model
+=========================================
+
+The release with the drawn core, the model and the datasheet was run from a
+clean clone and its benches read against the rows they serve, with runs of
+the reader's own at the points in question. The table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - tt, code 0, vtune 0.35 V: the settled Kvco is -1.08 to -1.12 GHz/V
+       against -540 MHz/V at 0.6 V, where the estimate was read, so the
+       worst point sums to about -109 dBc/Hz; Kvco and pushing were read
+       before the fine gates settle, and the tail's white noise near twice
+       the oscillation frequency was left out
+     - serious (stretch rows)
+     - phasenoise finds the steepest Kvco at codes 0, 4 and 7, reads every
+       term there from settled runs, adds the tail's noise folded down from
+       twice the oscillation frequency, and prints the worst point
+     - phasenoise at tt (pn_1mhz_dbc with its code and vtune, stretch rows
+       phase_noise and flicker_corner)
+   * - E2
+     - band at ss_cold and vtune 0.2 V drifts -153 to -246 ppm between its
+       read windows while gate_offset passes
+     - minor
+     - the fine gates and the off bank plates start from a settled charge
+       that a short run at code 0 measures for each tune end (design notes,
+       section 1.5)
+     - band prints the drift at every point
+   * - E3
+     - the model's Kvco is 11 to 16 % steeper than the transistors' near
+       the steepest point and 5 to 13 % flatter at 0.6 V, code 4
+     - minor
+     - the datasheet says so beside every model Kvco; a model form that
+       follows Kvco comes with the flatter tune curve
+     - datasheet, section on the model
+   * - E4
+     - the README's CI time came from one machine and read as a fixed figure
+     - minor
+     - the README names the machine and its cores beside every CI time
+     - README, results
+   * - H1
+     - ibias open, en high, ff_cold: the start-up loop ran in 15 to 40 ns
+       bursts of 0.54 to 2.70 mA
+     - serious
+     - the kick latches off once the detector trips and re-arms only while
+       en is low, so it fires once per enable
+     - startup runs a third case with ibias open at every corner (row
+       open_reference, open_mean_ma printed)
+
+5. Review of the divider chain and calibration plan
+===================================================
+
+The plan's sections on the divider chain and the calibration search were
+read by one reviewer with no part in them. The chain's findings are covered
+by this release; D1 to D6 belong to the calibration search and are covered by
+the work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - ss_cold, target 5.60 GHz: at 0.42 V code 1 is nearer the target than
+       code 0 but keeps 129 MHz of margin against 213 MHz
+     - serious
+     - the search's row counts targets held with less than 50 MHz to spare;
+       the shortfall against the best band is printed
+     - cal_search at every corner, with the calibration search (pending)
+   * - D2
+     - en high with a dead tank: the prescaler runs free and every window
+       counts alike, so the search ends without error
+     - serious
+     - error when the first two windows differ by fewer than 12 counts
+     - search bench case with the frequency held fixed, with the search
+       (pending)
+   * - D3
+     - a stopped clk_div leaves an old count to be read
+     - serious
+     - the counter clears on the synchronized enable; an acknowledge must
+       return within 8 clk_ref cycles. In the chain, en low holds clk_div low
+       and turns every tail off
+     - chain_off and chain_clk_off (power, every corner); the search's
+       stopped-clock case comes with the search (pending)
+   * - D4
+     - a search bench fed from committed parameters would go stale
+     - serious
+     - the search runs inside the model bench after each corner's fit
+     - cal_search at every corner (pending)
+   * - D5
+     - CI time: the chain and its fault add 100 to 150 s
+     - minor
+     - the chain's fault is aimed at chain_tt, one run; the logic's fault at
+       the reset test
+     - ``.ci/run`` time in the README
+   * - D6
+     - a false path over the count bus overrides its max delay
+     - minor
+     - max delay alone on the count bus, false paths into the first
+       synchronizer flops
+     - cal_slack_slow and cal_slack_fast (pending)
+   * - D7
+     - the VCO and chain together draw about 11.5 mW at tt against the
+       specification's 10 mW, which was written for the VCO
+     - minor
+     - the power row stays on vdd; power prints chain_mw and total_mw, and
+       the datasheet states the row's scope
+     - power (row power on vdd; stretch row total_power of the project's
+       own)

@@ -362,21 +362,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="writes the crossings table")
     parser.add_argument("--config", required=True)
     parser.add_argument("--runs", required=True)
-    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True,
+                        help="corner names; NAME=BENCH+BENCH runs only those benches there")
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     known, rows = load_config(ROOT / args.config)
     known = {corner["name"]: corner for corner in known}
-    if missing := [name for name in args.corners if name not in known]:
+    benches = {}
+    for item in args.corners:
+        name, _, only = item.partition("=")
+        benches[name] = only.split("+") if only else args.benches
+    if missing := [name for name in benches if name not in known]:
         raise SystemExit(f"crossings_table: no corner {', '.join(missing)} in {args.config}")
-    corners = [known[name] for name in args.corners]
+    corners = [known[name] for name in benches]
     rows = usable_rows(rows)
 
     runs = Path(args.runs)
     logs, entries = {}, []
-    for corner in args.corners:
+    for corner in benches:
         path = ROOT / runs / f"{corner}.log"
         if not path.is_file():
             entries.append(Entry(corner, "all", "run", "", "completes", "no log", True))
@@ -391,7 +396,7 @@ def main(argv=None):
         logs[corner] = log
         if log.exit_code is None:
             entries.append(Entry(corner, "all", "run", "", "completes", "interrupted", True))
-        entries += crossing_entries(corner, log, args.benches, rows)
+        entries += crossing_entries(corner, log, benches[corner], rows)
 
     commit, changed = read_source(ROOT / runs / "source.txt")
     script = Path(__file__).resolve().relative_to(ROOT).as_posix()

@@ -2,6 +2,7 @@
 #  test_crossings_table.py  reading the crossing logs and their verdicts
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -238,3 +239,13 @@ def test_command_fails_on_a_garbled_log(tmp_path):
 
     assert code == 1
     assert "unreadable log" in text
+
+
+def test_a_corner_can_name_its_own_benches(tmp_path):
+    # the log has gneg alone: asking ff_hot_lv for chain as well must fail there
+    code, text = run(tmp_path, ["ss_cold_hv", "ff_hot_lv=gneg+chain"],
+                     {"ss_cold_hv": LOG, "ff_hot_lv": LOG.replace("ss_cold_hv", "ff_hot_lv")})
+
+    assert code == 1
+    assert re.search(r"ff_hot_lv\s+chain\s+run\s+none\s+completes\s+missing", text)
+    assert not re.search(r"ss_cold_hv\s+chain", text)
