@@ -30,7 +30,6 @@ TUNING_HEADER = ["corner", "code", "vtune_v", "f_ghz", "kvco_mhz_per_v"]
 BAND = (4.8, 5.6)
 CODES = range(8)
 OFFSETS = (1e4, 1e7)
-PHASE_NOISE_CODE = 4
 STRETCH_DBC = -110.0
 
 # agreement with the bench's own figures at 1 MHz, at the precision that it prints
@@ -265,14 +264,16 @@ def plot_phase_noise(arguments):
     run = folder_of(arguments.run, "run folder")
     folder = folder_of(run / "spec" / "phasenoise" / "tt", "phasenoise folder")
     kelvin = deck_temperature(folder) + 273.15
-    terms = phase_noise_terms(folder, PHASE_NOISE_CODE, kelvin)
-
-    # the redrawn terms must be the bench's own at 1 MHz
     log = folder / "post.log"
     figures = read_figures(log)
-    for term, name in (("core", "core_dbc"), ("tune", "tune_dbc"),
-                       ("tail_flicker", "tail_flicker_dbc"), ("tail_white", "tail_white_dbc"),
-                       ("total", "pn_1mhz_dbc")):
+    code = int(one_figure(figures, "pn_worst_code", log))
+    terms = phase_noise_terms(folder, code, kelvin)
+
+    # the redrawn terms must be the bench's own at 1 MHz
+    checks = [(term, f"{term}_c{code}_dbc") for term in
+              ("core", "tune", "tail_flicker", "tail_white", "tail_fold")]
+    checks.append(("total", "pn_1mhz_dbc"))
+    for term, name in checks:
         printed = one_figure(figures, name, log)
         if abs(terms.at(term, 1e6) - printed) > CHECK_DB:
             raise PlotError(f"{name}: {terms.at(term, 1e6):.3f} dBc/Hz redrawn, {printed} in {log}")
@@ -291,13 +292,14 @@ def plot_phase_noise(arguments):
         ("tune", "tune resistors' FM", "C1", 1.0, "-"),
         ("tail_flicker", "tail flicker", "C2", 1.0, "-"),
         ("tail_white", "tail white", "C4", 1.0, "-"),
+        ("tail_fold", "tail white folded from 2 f0", "C5", 1.0, "-"),
         ("total", "sum", "k", 1.8, "-"),
     )
     for term, label, color, width, style in lines:
         axes.semilogx(offsets, getattr(terms, term)[inside], color=color, lw=width, ls=style,
                       label=label)
     axes.axvline(terms.corner_hz, color="C2", ls=":", lw=0.8)
-    axes.text(terms.corner_hz * 1.1, -85, f"1/f$^3$ corner {terms.corner_hz / 1e3:.0f} kHz",
+    axes.text(terms.corner_hz * 1.1, -157, f"1/f$^3$ corner {terms.corner_hz / 1e3:.0f} kHz",
               fontsize=7, color="C2")
     axes.plot([1e6], [STRETCH_DBC], marker="v", color="0.3", ls="none",
               label="stretch row, -110 dBc/Hz at 1 MHz")
@@ -314,7 +316,7 @@ def plot_phase_noise(arguments):
     axes.tick_params(labelsize=7)
     axes.grid(True, which="both", color="0.9", lw=0.5)
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"Phase noise at tt, code {PHASE_NOISE_CODE}, vtune 0.6 V, "
+    axes.set_title(f"Phase noise at tt, worst code {terms.code}, vtune {terms.tune_v:.3f} V, "
                    f"{terms.f0_hz / 1e9:.3f} GHz: estimate from .noise", fontsize=9)
     footer(plot, f"{folder}, {cell_sources(folder)}")
     plot.tight_layout(rect=(0, 0.03, 1, 1))

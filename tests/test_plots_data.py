@@ -23,13 +23,20 @@ INDUCTOR = 1.2e-9
 RP = 300.0
 FACTOR = 4.0
 TAIL_MA = 4.0
-KVCO = -400e6                 # Hz/V over 0.575 to 0.625 V
+KVCO = -400e6                 # Hz/V across the steepest point
 PUSH = -2.5e9                 # Hz/A over 294 to 306 uA of reference
+FOLD = 7e9                    # Hz/A peak deviation at the beat
+POINT = 0.45                  # V, where the ramp's chord is steepest
+RAMP_HZ = -40e6               # ramp curve F0 + RAMP_HZ tanh((g - POINT) / RAMP_WIDTH)
+RAMP_WIDTH = 0.1
+WHITE_2F0 = 30e-12            # A/sqrt(Hz) near 2 f0
+INJECT_HZ = 2 * F0 + 300e6
 GATE_NOISE = 4e-9             # V/sqrt(Hz), flat
 FLICKER_1MHZ = 300e-12        # A/sqrt(Hz) at 1 MHz, power falling as 1/f
 WHITE = 100e-12               # A/sqrt(Hz)
 TAP_OHM = 10.0
 OFFSETS = 10.0 ** np.arange(0.0, 9.01, 0.1)
+NEAR = np.linspace(7e9, 13e9, 61)
 TAIL = ("n.xdut.xcore.x3.nsg13_lv_pmos", "n.xdut.xcore.x4.nsg13_lv_pmos")
 
 
@@ -46,31 +53,54 @@ def write_wrdata(path, columns):
 
 def write_raw(path, columns):
     names = list(columns)
+    points = len(columns["frequency"])
     lines = ["Title: synthetic noise run", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {OFFSETS.size}", "Variables:"]
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
     lines.append("Values:")
-    for point in range(OFFSETS.size):
+    for point in range(points):
         values = [f"{columns[name][point]:.12e}" for name in names]
         lines.append(f" {point}\t" + "\n\t".join(values))
     path.write_text("\n".join(lines) + "\n")
 
 
-def settled(path, hertz):
-    t = np.linspace(12e-9, 20e-9, 4001)
+def settled(path, hertz, vtune, deviation=0.0, stop=18e-9):
+    t = np.arange(6e-9, stop + 1e-12, 2e-12)
+    beat = INJECT_HZ - 2 * hertz
     phase = 2 * math.pi * hertz * t
+    if deviation:
+        phase += deviation / beat * np.sin(2 * math.pi * beat * t)
     write_wrdata(path, {
         "time": t,
         "v(xdut.p)": 0.6 + 0.5 * np.sin(phase),
         "v(xdut.n)": 0.6 - 0.5 * np.sin(phase),
-        "v(xdut.xfine.gp)": 0.6 + 0.3 * np.sin(phase),
-        "v(xdut.xfine.gn)": 0.6 - 0.3 * np.sin(phase),
+        "v(xdut.xfine.gp)": vtune + 0.3 * np.sin(phase),
+        "v(xdut.xfine.gn)": vtune - 0.3 * np.sin(phase),
+        "v(vtune)": np.full(t.size, vtune),
     })
 
 
-def make_run(folder, codes=(4, 0), tune_order=(1, -1)):
-    log = [f"itail_c{code}_ma = {TAIL_MA}" for code in codes]
-    log += ["Transient timepoints = 4001", "Transient analysis time = 1.0"] * 4 * len(codes)
+def ramp(path):
+    t = np.arange(0.0, 22e-9 + 1e-12, 2e-12)
+    gate = 0.15 + 0.9 * t / t[-1]
+    hertz = F0 + RAMP_HZ * np.tanh((gate - POINT) / RAMP_WIDTH)
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * np.diff(t))))
+    write_wrdata(path, {
+        "time": t,
+        "v(xdut.p)": 0.6 + 0.5 * np.sin(phase),
+        "v(xdut.n)": 0.6 - 0.5 * np.sin(phase),
+        "v(xdut.xfine.gp)": gate + 0.3 * np.sin(phase),
+        "v(xdut.xfine.gn)": gate - 0.3 * np.sin(phase),
+        "v(vtune)": gate + 0.25,
+    })
+
+
+def make_run(folder, codes=(0, 4, 7), tune_order=(1, -1), point=POINT):
+    log = []
+    for code in codes:
+        log += [f"itail_c{code}_ma = {TAIL_MA}", f"search_c{code}_v = {point}",
+                f"inject_c{code}_hz = {INJECT_HZ}"]
+    log += ["Transient timepoints = 4001", "Transient analysis time = 1.0"] * 5 * len(codes)
     (folder / "run.log").write_text("\n".join(log) + "\n")
     (folder / "phasenoise_listing.txt").write_text(
         f"   526 : {TAIL[0]} xdut.ct xdut.xcore.xtail_gate vdd vdd xdut.xcore.x3:sg13g2_lv_pmos_psp w= 1e-6\n"
@@ -94,10 +124,13 @@ def make_run(folder, codes=(4, 0), tune_order=(1, -1)):
         write_wrdata(folder / f"phasenoise_pair_c{code}.txt",
                      {"frequency": pair_hertz, "onoise_spectrum": np.full(pair_hertz.size, density)})
 
-        for tune, sign in zip((0.575, 0.625), tune_order):
-            settled(folder / f"phasenoise_tran_c{code}_v{tune}.txt", F0 - sign * 0.025 * KVCO)
+        ramp(folder / f"phasenoise_ramp_c{code}.txt")
+        for side, sign in zip(("low", "high"), tune_order):
+            settled(folder / f"phasenoise_tran_c{code}_{side}.txt", F0 - sign * 0.025 * KVCO,
+                    point + (-0.025 if side == "low" else 0.025), stop=14e-9)
         for bias, sign in (("294u", -1), ("306u", 1)):
-            settled(folder / f"phasenoise_tran_c{code}_i{bias}.txt", F0 + sign * 0.02 * TAIL_MA * 1e-3 * PUSH)
+            settled(folder / f"phasenoise_tran_c{code}_i{bias}.txt",
+                    F0 + sign * 0.02 * TAIL_MA * 1e-3 * PUSH, point, FOLD * 100e-6)
 
         # gate noise of two resistors, each also written as one part that must not count twice
         half = np.full(OFFSETS.size, GATE_NOISE / math.sqrt(2.0))
@@ -112,6 +145,13 @@ def make_run(folder, codes=(4, 0), tune_order=(1, -1)):
             columns[f"onoise_{name}"] = whole
             columns[f"onoise_{name}_flicker"] = TAP_OHM * flicker / math.sqrt(2.0)
         write_raw(folder / f"phasenoise_tap_c{code}.raw", columns)
+
+        # tail noise near 2 f0 on its own grid
+        near = {"frequency": NEAR, "inoise_spectrum": np.full(NEAR.size, 1e-8 / TAP_OHM),
+                "onoise_spectrum": np.full(NEAR.size, 1e-8)}
+        for name in TAIL:
+            near[f"onoise_{name}"] = np.full(NEAR.size, TAP_OHM * WHITE_2F0 / math.sqrt(2.0))
+        write_raw(folder / f"phasenoise_fold_c{code}.raw", near)
     return folder
 
 
@@ -128,10 +168,15 @@ def test_terms_known_answers(tmp_path):
     q = RP / (2 * math.pi * F0 * INDUCTOR)
     power = 1.0 / (2.0 * RP)
 
+    assert terms.tune_v == pytest.approx(POINT)
     assert terms.q == pytest.approx(q, rel=1e-3)
     assert terms.f0_hz == pytest.approx(F0, rel=1e-7)
     assert terms.kvco_hz_per_v == pytest.approx(KVCO, rel=1e-3)
-    assert terms.push_hz_per_a == pytest.approx(PUSH, rel=1e-3)
+    assert terms.push_hz_per_a == pytest.approx(PUSH, rel=2e-3)
+    assert terms.fold_hz_per_a == pytest.approx(FOLD, rel=1e-2)
+    assert terms.fold_density_a == pytest.approx(WHITE_2F0, rel=1e-6)
+    chord = RAMP_HZ * 2 * math.tanh(0.025 / RAMP_WIDTH) / 0.05
+    assert terms.ramp_kvco_hz_per_v == pytest.approx(chord, rel=2e-3)
     for offset in (1e4, 1e6, 1e7):
         core = 10.0 * math.log10(2.0 * FACTOR * BOLTZMANN * KELVIN / power
                                  * (1.0 + (F0 / (2.0 * q * offset)) ** 2))
@@ -140,9 +185,12 @@ def test_terms_known_answers(tmp_path):
         flicker = FLICKER_1MHZ * math.sqrt(1e6 / offset)
         assert terms.at("tail_flicker", offset) == pytest.approx(fm(PUSH, flicker, offset), abs=0.02)
         assert terms.at("tail_white", offset) == pytest.approx(fm(PUSH, WHITE, offset), abs=0.02)
+        fold = fm(FOLD, WHITE_2F0, offset) + 10.0 * math.log10(2.0)
+        assert terms.at("tail_fold", offset) == pytest.approx(fold, abs=0.1)
 
-    # at 1 MHz: core -117.07, tune -118.93, flicker -125.51, white -135.05 dBc/Hz
-    assert terms.at("total", 1e6) == pytest.approx(-114.49, abs=0.02)
+    # at 1 MHz: core -117.07, tune -118.93, flicker -125.51, white -135.05, fold -133.56 dBc/Hz
+    assert terms.at("tail_fold", 1e6) == pytest.approx(-133.56, abs=0.1)
+    assert terms.at("total", 1e6) == pytest.approx(-114.44, abs=0.03)
     assert terms.at("tail_flicker", 1e6) - terms.at("tail_flicker", 1e5) == pytest.approx(-30.0, abs=0.01)
     assert terms.at("tune", 1e6) - terms.at("tune", 1e5) == pytest.approx(-20.0, abs=0.01)
 
@@ -151,7 +199,7 @@ def test_corner_is_where_flicker_meets_the_rest(tmp_path):
     terms = phase_noise_terms(make_run(tmp_path), 4, KELVIN)
     rest = 10.0 * np.log10(sum(10.0 ** (np.interp(np.log10(terms.corner_hz), np.log10(terms.offsets),
                                                   getattr(terms, name)) / 10.0)
-                               for name in ("core", "tune", "tail_white")))
+                               for name in ("core", "tune", "tail_white", "tail_fold")))
 
     assert 1e4 < terms.corner_hz < 1e6
     assert terms.at("tail_flicker", terms.corner_hz) == pytest.approx(rest, abs=0.05)
@@ -162,18 +210,30 @@ def test_tune_slope_keeps_its_sign(tmp_path):
     assert terms.kvco_hz_per_v == pytest.approx(-KVCO, rel=1e-3)
 
 
-def test_terms_match_the_bench_at_1mhz(tmp_path):
+def test_worst_code_is_printed_with_its_point(tmp_path):
     make_run(tmp_path)
+
+    # code 7 with twice the gate noise is the worst
+    gate = tmp_path / "phasenoise_gate_c7.raw"
+    gate.write_text(gate.read_text().replace(f"{GATE_NOISE / math.sqrt(2.0):.12e}",
+                                             f"{2 * GATE_NOISE / math.sqrt(2.0):.12e}"))
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": f"{KELVIN - 273.15}"}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "phasenoise_post.py")],
                             env=environment, capture_output=True, text=True, check=True)
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    terms = phase_noise_terms(tmp_path, 4, KELVIN)
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
 
-    for term, name in (("core", "core_dbc"), ("tune", "tune_dbc"), ("tail_flicker", "tail_flicker_dbc"),
-                       ("tail_white", "tail_white_dbc"), ("total", "pn_1mhz_dbc")):
-        assert terms.at(term, 1e6) == pytest.approx(float(printed[name]), abs=2e-3)
-    assert terms.corner_hz == pytest.approx(float(printed["corner_hz"]), rel=1e-4)
+    worst = phase_noise_terms(tmp_path, 7, KELVIN)
+    assert printed["pn_worst_code"] == 7
+    assert printed["pn_worst_vtune_v"] == pytest.approx(POINT)
+    assert printed["pn_1mhz_dbc"] == pytest.approx(worst.at("total", 1e6), abs=2e-3)
+    assert printed["pn_1mhz_dbc"] > printed["pn_1mhz_c4_dbc"] + 3.0
+    assert printed["corner_hz"] == pytest.approx(worst.corner_hz, rel=1e-4)
+    for code in (0, 4, 7):
+        terms = phase_noise_terms(tmp_path, code, KELVIN)
+        for term in ("core", "tune", "tail_flicker", "tail_white", "tail_fold"):
+            assert terms.at(term, 1e6) == pytest.approx(printed[f"{term}_c{code}_dbc"], abs=2e-3)
+        assert terms.at("total", 1e6) == pytest.approx(printed[f"pn_1mhz_c{code}_dbc"], abs=2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -183,20 +243,48 @@ def test_terms_match_the_bench_at_1mhz(tmp_path):
 def test_missing_or_garbled_inputs_fail(tmp_path):
     make_run(tmp_path, codes=(4,))
 
-    with pytest.raises(MeasurementError, match="tail currents for code 0"):
+    with pytest.raises(MeasurementError, match="itail_c0_ma"):
         phase_noise_terms(tmp_path, 0, KELVIN)
+
+    (tmp_path / "phasenoise_fold_c4.raw").unlink()
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
 
     (tmp_path / "phasenoise_tap_c4.raw").write_text("Title: cut\nFlags: real\n")
     with pytest.raises(MeasurementError, match="Variables"):
         phase_noise_terms(tmp_path, 4, KELVIN)
 
-    (tmp_path / "phasenoise_tran_c4_v0.625.txt").unlink()
+    (tmp_path / "phasenoise_tran_c4_high.txt").unlink()
     with pytest.raises(MeasurementError, match="cannot be read"):
         phase_noise_terms(tmp_path, 4, KELVIN)
 
     (tmp_path / "run.log").unlink()
     with pytest.raises(MeasurementError, match="run.log"):
         phase_noise_terms(tmp_path, 4, KELVIN)
+
+
+def test_a_point_that_is_not_the_steepest_fails(tmp_path):
+    make_run(tmp_path, codes=(4,), point=0.3)
+    with pytest.raises(MeasurementError, match="steepest"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+
+
+def test_runs_away_from_the_point_fail(tmp_path):
+    make_run(tmp_path, codes=(4,))
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace(f"search_c4_v = {POINT}", "search_c4_v = 0.44"))
+    with pytest.raises(MeasurementError, match="tune run sits"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+
+
+def test_fold_run_must_reach_2f0(tmp_path):
+    make_run(tmp_path, codes=(4,))
+    log = tmp_path / "run.log"
+    near = tmp_path / "phasenoise_fold_c4.raw"
+    near.write_text(near.read_text().replace("1.300000000000e+10", "9.000000000000e+09"))
+    with pytest.raises(MeasurementError, match="2 f0"):
+        phase_noise_terms(tmp_path, 4, KELVIN)
+    assert log.exists()
 
 
 def test_offset_outside_the_runs_or_unknown_term_fails(tmp_path):
