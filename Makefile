@@ -216,11 +216,16 @@ doc/img/lomvco_core_layout.png: build/gds/lomvco_core.gds layout/lomvco_core_png
 #  Datasheet plots: sign-off run, model tuning records, code steps
 # ---------------------------------------------------------------------------
 
+# RUN names the sign-off run and RECORDS the record runs, as the plots print
+# them (for example RUN='CI run of commit abc1234').
+RECORDS ?=
+
 .PHONY: plots
 
 plots:
+	@test -n "$(RUN)" -a -n "$(RECORDS)" || { echo "name the runs: make plots RUN='...' RECORDS='...'"; exit 1; }
 	$(PYTHON) doc/plots.py --run build/signoff/lomvco --tuning build/records/model/tuning.csv \
-	    --records build/records --out doc/img
+	    --records build/records --run-name "$(RUN)" --records-name "$(RECORDS)" --out doc/img
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import io
+import json
 import re
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ from benches.startup_post import T_EDGE
 from lomvco_meas import MeasurementError, envelope, load_wrdata, zero_crossings
 from lomvco_meas.phasenoise import phase_noise_terms
 
-PLOTS = ("startup", "phase_noise", "tuning", "codesteps")
+PLOTS = ("startup", "phase_noise", "tuning", "codesteps", "sensitivity")
 SIZE = (6.4, 4.0)
 DPI = 100
 TUNING_HEADER = ["corner", "code", "vtune_v", "f_ghz", "kvco_mhz_per_v"]
@@ -31,6 +32,10 @@ BAND = (4.8, 5.6)
 CODES = range(8)
 OFFSETS = (1e4, 1e7)
 STRETCH_DBC = -110.0
+SENSITIVITY_CORNERS = ("tt", "ss_hot", "ff_cold")
+SENSITIVITY_BUDGET_V = 0.2
+SENSITIVITY_BAND_GHZ = (4.3, 6.2)
+SENSITIVITY_TOP_MV = 480
 
 # agreement with the bench's own figures at 1 MHz, at the precision that it prints
 CHECK_DB = 0.01
@@ -179,6 +184,13 @@ def footer(plot, text):
     plot.text(0.01, 0.01, text, fontsize=6.5, color="0.35", ha="left", va="bottom")
 
 
+def run_name(arguments, key):
+    name = getattr(arguments, key)
+    if not name:
+        raise PlotError(f"no name for the plot's run (--{key.replace('_', '-')})")
+    return name
+
+
 def save(plot, path, sources):
     # a 64-colour palette keeps each picture at a few tens of kB
     buffer = io.BytesIO()
@@ -251,9 +263,10 @@ def plot_startup(arguments):
         axes.tick_params(labelsize=7)
         axes.grid(True, color="0.9", lw=0.5)
     plot.suptitle(f"Start-up at {arguments.startup_corner}, code 7, vtune 1.0 V", fontsize=9)
-    footer(plot, f"{folder}, {cell_sources(folder)}")
+    name = run_name(arguments, "run_name")
+    footer(plot, f"{name}, {cell_sources(folder)}")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plot, arguments.out / "startup.png", folder)
+    save(plot, arguments.out / "startup.png", name)
 
 
 # ----------------------------------------------------------------------------
@@ -318,9 +331,10 @@ def plot_phase_noise(arguments):
     axes.legend(fontsize=7, loc="upper right")
     axes.set_title(f"Phase noise at tt, worst code {terms.code}, vtune {terms.tune_v:.3f} V, "
                    f"{terms.f0_hz / 1e9:.3f} GHz: estimate from .noise", fontsize=9)
-    footer(plot, f"{folder}, {cell_sources(folder)}")
+    name = run_name(arguments, "run_name")
+    footer(plot, f"{name}, {cell_sources(folder)}")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plot, arguments.out / "phase_noise.png", folder)
+    save(plot, arguments.out / "phase_noise.png", name)
 
 
 # ----------------------------------------------------------------------------
@@ -354,9 +368,10 @@ def plot_tuning(arguments):
     axes.grid(True, color="0.9", lw=0.5)
     axes.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axes.set_title("Tuning curves of the eight codes, Verilog-A model", fontsize=9)
-    footer(plot, f"{arguments.tuning}, model")
+    name = run_name(arguments, "records_name")
+    footer(plot, f"{name}, model")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plot, arguments.out / "tuning.png", arguments.tuning)
+    save(plot, arguments.out / "tuning.png", name)
 
 
 # ----------------------------------------------------------------------------
@@ -404,9 +419,56 @@ def plot_codesteps(arguments):
                   bbox={"facecolor": "white", "edgecolor": "none", "pad": 1.5})
     panels[-1].set_xlabel("time from the code step (ns)", fontsize=8)
     plot.suptitle("Band code steps while running, ss_hot", fontsize=9)
-    footer(plot, f"{folder}, {cell_sources(folder)}")
+    name = run_name(arguments, "records_name")
+    footer(plot, f"{name}, {cell_sources(folder)}")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plot, arguments.out / "codesteps.png", folder)
+    save(plot, arguments.out / "codesteps.png", name)
+
+
+# ----------------------------------------------------------------------------
+#  Prescaler sensitivity
+# ----------------------------------------------------------------------------
+
+def read_sensitivity(path):
+    """Least dividing input in V against frequency in GHz, and the free-running frequency."""
+    try:
+        record = json.loads(Path(path).read_text())
+        points = sorted((float(hertz) / 1e9, value) for hertz, value in record["least_v"].items())
+        free = float(record["free_in_ghz"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PlotError(f"{path}: cannot be read ({error})") from error
+    if not points:
+        raise PlotError(f"{path}: no frequency")
+    return points, free
+
+
+def plot_sensitivity(arguments):
+    records = folder_of(arguments.records, "records folder")
+    plot, axes = figure()
+    for index, corner in enumerate(SENSITIVITY_CORNERS):
+        folder = records / "sensitivity" / corner / "spec" / "sensitivity" / corner
+        points, free = read_sensitivity(folder / "sensitivity.json")
+        divides = [(ghz, 1e3 * value) for ghz, value in points if value is not None]
+        if divides:
+            axes.plot(*zip(*divides), marker="o", ms=3, lw=1.2, color=f"C{index}",
+                      label=f"{corner}, free running {free:.2f} GHz")
+        failed = [ghz for ghz, value in points if value is None]
+        if failed:
+            axes.plot(failed, [SENSITIVITY_TOP_MV] * len(failed), ls="none", marker="x",
+                      color=f"C{index}", label=f"{corner}, no division")
+    axes.axhline(1e3 * SENSITIVITY_BUDGET_V, color="C3", ls="--", lw=0.8)
+    axes.axvspan(*SENSITIVITY_BAND_GHZ, color="0.93", lw=0)
+    axes.set_ylim(0, SENSITIVITY_TOP_MV * 1.05)
+    axes.set_xlabel("input frequency (GHz)", fontsize=8)
+    axes.set_ylabel("least dividing input (mV differential peak)", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(True, color="0.9", lw=0.5)
+    axes.legend(fontsize=6.5, loc="upper left")
+    axes.set_title("Prescaler input sensitivity; dashed: budget, shaded: input range", fontsize=9)
+    name = run_name(arguments, "records_name")
+    footer(plot, f"{name}, schematic prescaler")
+    plot.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plot, arguments.out / "sensitivity.png", name)
 
 
 # ----------------------------------------------------------------------------
@@ -414,7 +476,7 @@ def plot_codesteps(arguments):
 # ----------------------------------------------------------------------------
 
 DRAW = {"startup": plot_startup, "phase_noise": plot_phase_noise, "tuning": plot_tuning,
-        "codesteps": plot_codesteps}
+        "codesteps": plot_codesteps, "sensitivity": plot_sensitivity}
 
 
 def main():
@@ -422,7 +484,10 @@ def main():
     parser.add_argument("--run", type=Path, default=Path("build/signoff/lomvco"),
                         help="folder of a signoff run of signoff/lomvco.toml")
     parser.add_argument("--tuning", type=Path, help="the model's tuning CSV")
-    parser.add_argument("--records", type=Path, help="folder of the make codesteps runs")
+    parser.add_argument("--records", type=Path,
+                        help="folder of the make codesteps and make sensitivity runs")
+    parser.add_argument("--run-name", help="the sign-off run, as the plots name it")
+    parser.add_argument("--records-name", help="the record runs, as the plots name them")
     parser.add_argument("--startup-corner", default="ss_hot")
     parser.add_argument("--out", type=Path, default=Path("doc/img"))
     parser.add_argument("plots", nargs="*", metavar="PLOT",

@@ -2,6 +2,7 @@
 #  test_plots_data.py  phase-noise terms against offset
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -293,3 +294,43 @@ def test_offset_outside_the_runs_or_unknown_term_fails(tmp_path):
         terms.at("total", 2e9)
     with pytest.raises(MeasurementError, match="no term"):
         terms.at("pair", 1e6)
+
+
+# ----------------------------------------------------------------------------
+#  Prescaler sensitivity and run names
+# ----------------------------------------------------------------------------
+
+def load_plots():
+    spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plots = load_plots()
+
+def test_sensitivity_record_is_read_in_frequency_order(tmp_path):
+    path = tmp_path / "sensitivity.json"
+    path.write_text('{"least_v": {"6.2e+09": null, "4.3e+09": 0.05}, "free_in_ghz": 5.6}')
+    points, free = plots.read_sensitivity(path)
+    assert points == [(4.3, 0.05), (6.2, None)]
+    assert free == 5.6
+
+
+def test_a_garbled_sensitivity_record_fails(tmp_path):
+    path = tmp_path / "sensitivity.json"
+    path.write_text('{"least_v": {}, "free_in_ghz": 5.6}')
+    with pytest.raises(plots.PlotError):
+        plots.read_sensitivity(path)
+    path.write_text('{"least_v": {"4.3e+09": 0.05}}')
+    with pytest.raises(plots.PlotError):
+        plots.read_sensitivity(path)
+
+
+def test_a_plot_without_its_run_name_fails():
+    class Arguments:
+        run_name = None
+        records_name = "make sensitivity of commit abc1234"
+    with pytest.raises(plots.PlotError):
+        plots.run_name(Arguments, "run_name")
+    assert plots.run_name(Arguments, "records_name") == "make sensitivity of commit abc1234"
