@@ -28,6 +28,10 @@ rsn     sn     inn    300
 
 xload   inp inn vdd_div 0 ibias_div en   prescaler_load
 
+* started tipped, as in the rigs, so a run that fails to divide is the
+* prescaler's and not the simulator's balanced latch
+.ic v(xload.outi_p)={vdd_div} v(xload.outi_n)={vdd_div - 0.4}
+
 .control
 set num_threads=1
 set wr_singlescale

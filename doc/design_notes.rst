@@ -881,6 +881,23 @@ folders, or from the CI run that the README quotes, where a row says so.
        clock bias 0.82 vdd_div; I and Q specified into 10 fF each. More
        current (0.6 mA a latch with 630 ohm) or 10 um pairs bought nothing
        because the wire and the next stage dominate
+   * - in the whole circuit at ss_hot, after the fix above, the second
+       divider sat balanced under 0.18 V of I (code 7) and the prescaler died
+       at code 0 (``signoff sim`` of chain at ss_hot)
+     - the chain's bias diode (8 um at L = 1 um) needed 0.91 V of VSG at
+       ss_hot, so each stage got 38.5 uA of its 50 uA; and the hold gain at
+       the balanced clock goes with the swing I R, so more current at lower
+       R (14 and 16 times the reference at 560 and 500 ohm) bought nothing
+     - bias diode 32 um with 16 um outputs; prescaler tails 16 times the
+       reference (0.8 mA a latch) with 845 ohm and 10 um pairs; second
+       divider 2.37 kohm with a 12 um hold pair (0 errors at the four corners
+       in ``signoff sim`` of chain; 2.98 mA on vdd_div at tt before the bias
+       fix)
+   * - a second divider at 2.4 kohm with an 8 um hold pair free-ran near
+       1.4 GHz and did not lock at 2.2 GHz from 0.12 V; 0.15 mA at 3.2 kohm
+       missed 12 of 18 cycles at 3.0 GHz
+     - too little hold gain in the first, too slow in the second
+     - 12 um hold pair at 0.2 mA and 2.37 kohm
    * - a prescaler without a tail, clock sources at vss: 0.026 V swing from
        0.2 V at ss_hot, 6.2 GHz
      - the clock devices only modulate their own current instead of

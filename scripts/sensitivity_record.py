@@ -47,6 +47,10 @@ def cell(value):
     return "no division" if value is None else f"{1e3 * value:.0f}"
 
 
+def miss_text(value):
+    return "no division" if value is None else f"{1e3 * value:.0f} mV"
+
+
 def budget_misses(corners):
     """(corner, GHz, least input) inside the band where the budget's 0.2 V does not divide."""
     misses = []
@@ -97,7 +101,7 @@ def document(corners, runs, commit, changed, date):
     misses = budget_misses(corners)
     lines += ["3. Against the budget", "=====================", ""]
     if misses:
-        listed = ", ".join(f"{name} at {ghz:.2f} GHz ({cell(value)} mV)"
+        listed = ", ".join(f"{name} at {ghz:.2f} GHz ({miss_text(value)})"
                            for name, ghz, value in misses)
         lines += paragraph(f"""
             The plan budgets division from {1e3 * BUDGET_V:.0f} mV over

@@ -38,17 +38,18 @@ xwclk    clk_div vss  cparasitic c=10f
 * The reference switch opens the pin when en is low, so the external sink
 * draws nothing through the chain, and the pull-up turns every output off.
 .subckt lomvco_div_bias vdd_div vss ibias_div en ibpre ibcml ibdum
-* reference diode: 8 um at L = 1 um, 100 uA at about 0.5 V of VSG
-xmref    nbias  nbias  vdd_div vdd_div  sg13_lv_pmos w=8u l=1u ng=2
+* reference diode: 32 um at L = 1 um; 8 um needed 0.91 V of VSG at ss_hot,
+* which left the pin and its sink no headroom and the stages 23 % short
+xmref    nbias  nbias  vdd_div vdd_div  sg13_lv_pmos w=32u l=1u ng=8
 * pin switch: 8 um keeps its drop near 0.1 V at ss_cold
 xmrsw    nbias  en     ibias_div vss    sg13_lv_nmos w=8u l=0.13u ng=2
 * gate pull-up with en low; off with en at vdd 0.1 V under vdd_div
 xmpu     nbias  en     vdd_div vdd_div  sg13_lv_pmos w=1u l=0.13u ng=1
 * outputs: half the diode each, 50 uA
-xmpre    ibpre  nbias  vdd_div vdd_div  sg13_lv_pmos w=4u l=1u ng=1
-xmcml    ibcml  nbias  vdd_div vdd_div  sg13_lv_pmos w=4u l=1u ng=1
-xmdum    ibdum  nbias  vdd_div vdd_div  sg13_lv_pmos w=4u l=1u ng=1
-xwbias   nbias  vss    cparasitic c=10f
+xmpre    ibpre  nbias  vdd_div vdd_div  sg13_lv_pmos w=16u l=1u ng=4
+xmcml    ibcml  nbias  vdd_div vdd_div  sg13_lv_pmos w=16u l=1u ng=4
+xmdum    ibdum  nbias  vdd_div vdd_div  sg13_lv_pmos w=16u l=1u ng=4
+xwbias   nbias  vss    cparasitic c=20f
 .ends lomvco_div_bias
 
 * ----------------------------------------------------------------------------

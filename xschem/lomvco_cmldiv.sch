@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 790 50 0 1 {name=l26 lab=vss}
 T {matches the track pair} 740 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1030 50 0 0 {name=MMA3
 l=0.13u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -144,11 +144,11 @@ C {devices/lab_pin.sym} 1050 20 0 1 {name=l27 lab=mid_n}
 C {devices/lab_pin.sym} 1010 50 0 0 {name=l28 lab=mid_p}
 C {devices/lab_pin.sym} 1050 80 0 1 {name=l29 lab=ma_hold}
 C {devices/lab_pin.sym} 1050 50 0 1 {name=l30 lab=vss}
-T {8 um: gm R near 1.9 at 0.1 mA} 1000 95 0 0 0.2 0.2 {}
+T {12 um: with 8 um the latch free-ran too fast to lock at 2.2 GHz from 0.12 V, ss_hot} 1000 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1290 50 0 0 {name=MMA4
 l=0.13u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 270 350 0 1 {name=l46 lab=vss}
 T {64u / 0.5u, 16 fingers: 0.2 mA, four times MREF} 220 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 510 350 0 0 {name=RMA1
 w=2u
-l=13.6u
+l=18.1u
 model=rppd
 body=vss
 b=0
@@ -208,10 +208,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 510 320 0 1 {name=l47 lab=vdd_div}
 C {devices/lab_pin.sym} 510 380 0 1 {name=l48 lab=mid_p}
-T {1.8 kohm: 0.36 V swing at 0.2 mA} 480 395 0 0 0.2 0.2 {}
+T {2.4 kohm: 0.47 V of I R at 0.2 mA; 1.8 kohm left the latch balanced under a 0.18 V clock at ss_hot} 480 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 770 350 0 0 {name=RMA2
 w=2u
-l=13.6u
+l=18.1u
 model=rppd
 body=vss
 b=0
@@ -249,8 +249,8 @@ C {devices/lab_pin.sym} 1310 350 0 1 {name=l58 lab=vss}
 T {matches the track pair} 1260 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 350 0 0 {name=MMB3
 l=0.13u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -262,8 +262,8 @@ C {devices/lab_pin.sym} 1570 350 0 1 {name=l62 lab=vss}
 T {as in the first latch} 1520 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1810 350 0 0 {name=MMB4
 l=0.13u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 790 650 0 1 {name=l78 lab=vss}
 T {as in the first latch} 740 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1030 650 0 0 {name=RMB1
 w=2u
-l=13.6u
+l=18.1u
 model=rppd
 body=vss
 b=0
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 1030 680 0 1 {name=l80 lab=outp}
 T {as in the first latch} 1000 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1290 650 0 0 {name=RMB2
 w=2u
-l=13.6u
+l=18.1u
 model=rppd
 body=vss
 b=0

@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 250 80 0 1 {name=l18 lab=vss}
 T {150 fF: holds the clock bias against kickback} 220 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 510 50 0 0 {name=MMI1
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -120,11 +120,11 @@ C {devices/lab_pin.sym} 530 20 0 1 {name=l19 lab=outi_n}
 C {devices/lab_pin.sym} 490 50 0 0 {name=l20 lab=outq_n}
 C {devices/lab_pin.sym} 530 80 0 1 {name=l21 lab=mi_track}
 C {devices/lab_pin.sym} 530 50 0 1 {name=l22 lab=vss}
-T {12 um: steers 0.5 mA with the Q latch swing} 480 95 0 0 0.2 0.2 {}
+T {10 um: steers 0.8 mA, 12 um only added output load} 480 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 770 50 0 0 {name=MMI2
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -136,8 +136,8 @@ C {devices/lab_pin.sym} 790 50 0 1 {name=l26 lab=vss}
 T {matches the track pair} 740 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1030 50 0 0 {name=MMI3
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -146,11 +146,11 @@ C {devices/lab_pin.sym} 1050 20 0 1 {name=l27 lab=outi_n}
 C {devices/lab_pin.sym} 1010 50 0 0 {name=l28 lab=outi_p}
 C {devices/lab_pin.sym} 1050 80 0 1 {name=l29 lab=mi_hold}
 C {devices/lab_pin.sym} 1050 50 0 1 {name=l30 lab=vss}
-T {12 um: 8 um lacks hold gain, 16 um loads the outputs} 1000 95 0 0 0.2 0.2 {}
+T {10 um: as the track pair, 12 um only added output load} 1000 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1290 50 0 0 {name=MMI4
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -162,8 +162,8 @@ C {devices/lab_pin.sym} 1310 50 0 1 {name=l34 lab=vss}
 T {matches the hold pair} 1260 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 50 0 0 {name=MMI5
 l=0.13u
-w=8u
-ng=4
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -172,11 +172,11 @@ C {devices/lab_pin.sym} 1570 20 0 1 {name=l35 lab=mi_track}
 C {devices/lab_pin.sym} 1530 50 0 0 {name=l36 lab=clk_p}
 C {devices/lab_pin.sym} 1570 80 0 1 {name=l37 lab=mi_tail}
 C {devices/lab_pin.sym} 1570 50 0 1 {name=l38 lab=vss}
-T {8 um: two gates per input; 12 um gave 34 fF at inp} 1520 95 0 0 0.2 0.2 {}
+T {10 um: 8 um steered 0.8 mA less fully at 5.9 GHz, ss_hot} 1520 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1810 50 0 0 {name=MMI6
 l=0.13u
-w=8u
-ng=4
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 1830 50 0 1 {name=l42 lab=vss}
 T {matches the clock pair} 1780 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 350 0 0 {name=MMI7
 l=0.5u
-w=160u
-ng=40
+w=256u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -198,10 +198,10 @@ C {devices/lab_pin.sym} 270 320 0 1 {name=l43 lab=mi_tail}
 C {devices/lab_pin.sym} 230 350 0 0 {name=l44 lab=ibias}
 C {devices/lab_pin.sym} 270 380 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 270 350 0 1 {name=l46 lab=vss}
-T {160u / 0.5u, 40 fingers: 0.5 mA, ten times MREF} 220 395 0 0 0.2 0.2 {}
+T {256u / 0.5u, 64 fingers: 0.8 mA, sixteen times MREF; ten times stopped dividing above 5 GHz at ss_hot} 220 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 510 350 0 0 {name=RMI1
 w=3u
-l=8.55u
+l=9.5u
 model=rppd
 body=vss
 b=0
@@ -210,10 +210,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 510 320 0 1 {name=l47 lab=vdd_div}
 C {devices/lab_pin.sym} 510 380 0 1 {name=l48 lab=outi_p}
-T {760 ohm: 0.38 V swing at 0.5 mA} 480 395 0 0 0.2 0.2 {}
+T {845 ohm: 0.68 V of I R at 0.8 mA sets the hold gain; 940 ohm was slower at 5.9 GHz, ss_hot} 480 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 770 350 0 0 {name=RMI2
 w=3u
-l=8.55u
+l=9.5u
 model=rppd
 body=vss
 b=0
@@ -225,8 +225,8 @@ C {devices/lab_pin.sym} 770 380 0 1 {name=l50 lab=outi_n}
 T {matches the load} 740 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1030 350 0 0 {name=MMQ1
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 1050 350 0 1 {name=l54 lab=vss}
 T {as in the I latch} 1000 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1290 350 0 0 {name=MMQ2
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -251,8 +251,8 @@ C {devices/lab_pin.sym} 1310 350 0 1 {name=l58 lab=vss}
 T {matches the track pair} 1260 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 350 0 0 {name=MMQ3
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -264,8 +264,8 @@ C {devices/lab_pin.sym} 1570 350 0 1 {name=l62 lab=vss}
 T {as in the I latch} 1520 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1810 350 0 0 {name=MMQ4
 l=0.13u
-w=12u
-ng=6
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -277,8 +277,8 @@ C {devices/lab_pin.sym} 1830 350 0 1 {name=l66 lab=vss}
 T {matches the hold pair} 1780 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 650 0 0 {name=MMQ5
 l=0.13u
-w=8u
-ng=4
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -290,8 +290,8 @@ C {devices/lab_pin.sym} 270 650 0 1 {name=l70 lab=vss}
 T {as in the I latch} 220 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 510 650 0 0 {name=MMQ6
 l=0.13u
-w=8u
-ng=4
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -303,8 +303,8 @@ C {devices/lab_pin.sym} 530 650 0 1 {name=l74 lab=vss}
 T {matches the clock pair} 480 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 770 650 0 0 {name=MMQ7
 l=0.5u
-w=160u
-ng=40
+w=256u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 790 650 0 1 {name=l78 lab=vss}
 T {as in the I latch} 740 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1030 650 0 0 {name=RMQ1
 w=3u
-l=8.55u
+l=9.5u
 model=rppd
 body=vss
 b=0
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1030 680 0 1 {name=l80 lab=outq_p}
 T {as in the I latch} 1000 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1290 650 0 0 {name=RMQ2
 w=3u
-l=8.55u
+l=9.5u
 model=rppd
 body=vss
 b=0

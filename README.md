@@ -7,9 +7,9 @@ This release draws the core. The pair, tail, filter and bank are laid out in KLa
 ## 1. Block diagram
 
 ```
-               vdd
-                |
-  ibias, en, b2 -[ tail: PMOS mirror, b2 segment, start-up kick ]-- ct --+--[ filter: 8 pF cmim ]-- vss
+               vdd                                                      vdd_div
+                |                                                          |
+  ibias, en, b2 -[ tail: PMOS mirror, b2 segment, one-shot start-up kick ]-- ct --+--[ filter: 8 pF cmim ]-- vss
                         |                                               |
                        ibuf                        [ inductor 1.2 nH, center tap at ct ]
                         |                             |                          |
@@ -19,10 +19,16 @@ This release draws the core. The pair, tail, filter and bank are laid out in KLa
                         |              |   [ fine: MOS capacitors, AC-coupled, vtune ]         |
                         +--------------+---[ buffer: AC-coupled CML, 1.6 mA ]------------------+
                                                      |            |
-                                                   outp         outn  --> divider input
+                                                   outp         outn
+                                                     |            |
+  ibias_div, en --[ bias mirror ]--[ prescaler: CML master-slave /2 ]--> outi_p outi_n (I), outq_p outq_n (Q), f/2
+                                         | I                        | Q
+                                   [ divider: CML /2 ]        [ running copy, load only ]
+                                         |
+                                   [ CML to CMOS ]--[ CMOS /4, reset by en ]--> clk_div, f/16
 ```
 
-The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The top level (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads.
+The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The VCO (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads. The divider chain (`spice/lomvco_div.spice`) runs from its own supply vdd_div and divides the buffer's output by 2 into I and Q, and on to clk_div at one sixteenth of the VCO frequency. The whole circuit is `spice/lomvco_clk.spice`.
 
 ## 2. Results
 
@@ -88,16 +94,19 @@ The same run took 1528 s of wall time for the whole of `.ci/run` on 8 cores: 116
 
 ## 3. Ports
 
-The macro has the following ports.
+The whole circuit, lomvco_clk, has the following ports. The VCO alone (lomvco) keeps vdd, vss, ibias, en, the code and vtune, and its outp and outn drive the chain inside lomvco_clk.
 
-| Port       | Direction | Level                          | Function                                         |
-|------------|-----------|--------------------------------|--------------------------------------------------|
-| vdd, vss   | supply    | 1.08 to 1.32 V                 | one supply for every block                       |
-| ibias      | input     | 300 uA, drawn out of the pin   | reference for the tail and buffer mirrors        |
-| en         | input     | CMOS                           | high runs the VCO, low turns tail and buffer off |
-| b2 b1 b0   | input     | CMOS                           | band code, 0 the highest band, 7 the lowest      |
-| vtune      | input     | 0.2 to 1.0 V                   | fine tune, frequency falls as vtune rises        |
-| outp, outn | output    | CML                            | buffered clock to the divider input              |
+| Port                           | Direction | Level                               | Function                                                    |
+|--------------------------------|-----------|-------------------------------------|-------------------------------------------------------------|
+| vdd, vss                       | supply    | 1.08 to 1.32 V                      | VCO supply                                                  |
+| vdd_div                        | supply    | 1.08 to 1.32 V, within 0.1 V of vdd | divider chain supply                                        |
+| ibias                          | input     | 300 uA, drawn out of the pin        | reference for the tail and buffer mirrors                   |
+| ibias_div                      | input     | 100 uA, drawn out of the pin        | reference for the chain                                     |
+| en                             | input     | CMOS                                | high runs the VCO and the chain; low turns both off and holds clk_div low |
+| b2 b1 b0                       | input     | CMOS                                | band code, 0 the highest band, 7 the lowest                 |
+| vtune                          | input     | 0.2 to 1.0 V                        | fine tune, frequency falls as vtune rises                   |
+| outi_p, outi_n, outq_p, outq_n | output    | CML, 10 fF or less each             | f/2 in quadrature, Q lagging I by 90 degrees                |
+| clk_div                        | output    | CMOS on vdd_div                     | f/16, to the calibration search and the PLL's divider       |
 
 ## 4. Use
 
@@ -115,26 +124,27 @@ make test    # pytest on the measurements, then signoff run on every configurati
 ```
 make layout      # build/gds/lomvco_core.gds from layout/lomvco_core.py; prints the route resistances
 make extracted   # Magic's extraction through signoff, with each device's fingers merged
-make crossings   # the short benches at the four crossings, outside CI; writes doc/crossings.rst
+make crossings   # the short benches at the four crossings and the chain at vdd_div 0.1 V from vdd, outside CI; writes doc/crossings.rst
 make model       # build/model/lomvco.osdi from model/lomvco.va (OpenVAF)
 make codesteps   # code steps 3 to 4 and 4 to 3 at ss_hot, outside CI; writes doc/records/codesteps.rst
 make records RUN='...'   # tuning curves and band-select table from the model fitted in the last signoff run
-make plots       # the datasheet's plots in doc/img from the last signoff run, the records and the code steps
+make sensitivity # prescaler input sensitivity from 3.5 to 7 GHz at tt, ss_hot and ff_cold, outside CI; writes doc/records/sensitivity.rst
+make plots RUN='...' RECORDS='...'   # the datasheet's plots in doc/img from the last signoff run and the records, each naming its run
 ```
 
 ## 5. Repository
 
 | Path                | Contents                                                        |
 |---------------------|-----------------------------------------------------------------|
-| `xschem/`           | leaf schematics: pair, tail, filter, bank, fine, buffer          |
-| `spice/`            | core, top level and inductor model                              |
-| `benches/`          | ngspice benches and their Python post scripts; `lib/` holds the bench surroundings and the divider input |
-| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, Leeson estimate, model fit and check, records, code steps, netlist and deck edits) |
+| `xschem/`           | leaf schematics: pair, tail, filter, bank, fine, buffer, prescaler, CML divider, CML to CMOS converter, CMOS divider |
+| `spice/`            | core, VCO, inductor model, divider chain and whole circuit      |
+| `benches/`          | ngspice benches and their Python post scripts; `lib/` holds the bench surroundings: the VCO into the prescaler (`rig.spice`), into a lumped divider input for AC and noise (`rig_linear.spice`), and the whole circuit (`rig_clk.spice`) |
+| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, phase-noise terms, divider cycles and quadrature, model fit and check, records, code steps, netlist and deck edits) |
 | `tests/`            | pytest tests of the measurement code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/`          | sign-off configuration, the locked limits and the pending list  |
 | `layout/`           | KLayout scripts: the core layout and its picture                |
 | `model/`            | Verilog-A frequency model                                       |
-| `records/`          | configuration of the code-step record, outside CI               |
-| `scripts/`          | finger merge of the extraction, crossings table, model records and code-step record |
+| `records/`          | configuration of the code-step and sensitivity records, outside CI |
+| `scripts/`          | finger merge of the extraction, crossings table, model records, code-step and sensitivity records |
 | `crossings/`        | configuration of the crossings, outside CI                      |
 | `doc/`              | datasheet, design notes, design review table, crossings table, records (`records/`) and plots (`img/`, drawn by `plots.py`) |
