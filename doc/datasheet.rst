@@ -854,3 +854,82 @@ top edge.
    the pair at the top, the
    bank below it, the tail's switches and logic, the tail array and the 8 pF
    filter at the bottom.
+
+7. Divider chain
+================
+
+The divider chain runs from its own supply, vdd_div, and takes the buffer's
+outputs. A CML master-slave prescaler divides them by 2, and its two latches'
+outputs are the quadrature clocks I (master) and Q (slave). A second CML
+divide-by-2 hangs on I, and a running copy of it loads Q, so the two phases
+see the same load. A CML-to-CMOS converter (an NMOS pair with mirrored diode
+loads into a push-pull stage and two inverters) and two true single-phase
+toggle stages bring the clock down to clk_div at one sixteenth of the VCO
+frequency. Both CML stages take their clock through cmim with the clock
+gates biased from a divider of vdd_div, so the buffer's common mode
+(vdd - 0.24 V) does not set their headroom when vdd_div differs from vdd. A
+mirror from ibias_div (100 uA) feeds 50 uA to each CML stage. With en low the
+mirror's pin is opened and its outputs turned off, every tail is off, and the
+CMOS stages are reset so that clk_div is held low, because an unclocked CML
+divider runs free and would feed the counter a false frequency.
+
+7.1 Ports and conditions
+------------------------
+
+The chain's ports are those of the whole circuit, lomvco_clk, beyond the
+VCO's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 26 40
+
+   * - Port
+     - Direction
+     - Range
+     - Description
+   * - vdd_div
+     - supply
+     - 1.08 to 1.32 V, within 0.1 V of vdd
+     - chain supply
+   * - ibias_div
+     - input
+     - 100 uA, sunk
+     - reference for the chain, drawn out of the pin by an NMOS sink
+   * - en
+     - input
+     - CMOS, vss or vdd
+     - shared with the VCO; low turns the chain off and holds clk_div low
+   * - outi_p, outi_n, outq_p, outq_n
+     - output
+     - CML, rppd loads to vdd_div
+     - f/2 in quadrature, Q lagging I by 90 degrees; 10 fF or less on each,
+       as simulated
+   * - clk_div
+     - output
+     - CMOS on vdd_div
+     - f/16, to the calibration search and the PLL's divider; simulated into
+       a minimum inverter and 20 fF
+
+7.2 Results
+-----------
+
+{{CHAIN_RESULTS}}
+
+7.3 Input sensitivity
+---------------------
+
+{{SENSITIVITY}}
+
+.. figure:: img/sensitivity.png
+   :alt: least dividing input of the prescaler against frequency
+
+   Least differential peak at the prescaler's input that divides, against
+   frequency, at tt, ss_hot and ff_cold (``make sensitivity``, schematic
+   prescaler), with the plan's 200 mV budget dashed and the chain's input
+   range shaded.
+
+7.4 Power by supply
+-------------------
+
+{{POWER}}
+
