@@ -650,7 +650,11 @@ data file, not committed) and
 ``doc/records/band_select.rst`` (the code and vtune for each 50 MHz from 4.8
 to 5.6 GHz at each corner). These are model figures. Kvco along the curve is
 steepest near 0.35 to 0.4 V at code 0 (-1248 MHz/V at tt, -1329 MHz/V at
-ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7.
+ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7. The model's
+Kvco is 11 to 16 % steeper than the transistors' near the steepest point and
+5 to 13 % flatter at 0.6 V, code 4, because one tanh step does not follow the
+C-V of the swing-averaged fine capacitors, so a loop design should take Kvco
+from the transistor figures of section 3.1 and 3.3.
 
 .. figure:: img/tuning.png
    :alt: frequency against vtune for the eight codes

@@ -71,14 +71,19 @@ def settled(path, hertz, vtune, deviation=0.0, stop=18e-9):
     phase = 2 * math.pi * hertz * t
     if deviation:
         phase += deviation / beat * np.sin(2 * math.pi * beat * t)
-    write_wrdata(path, {
+    write_wrdata(path, tank_columns(t, phase, vtune, np.full(t.size, vtune)))
+
+
+def tank_columns(t, phase, gate, vtune):
+    """Tank and fine-gate traces of a run: 0.5 V on the tank, 0.3 V on each gate."""
+    return {
         "time": t,
         "v(xdut.p)": 0.6 + 0.5 * np.sin(phase),
         "v(xdut.n)": 0.6 - 0.5 * np.sin(phase),
-        "v(xdut.xfine.gp)": vtune + 0.3 * np.sin(phase),
-        "v(xdut.xfine.gn)": vtune - 0.3 * np.sin(phase),
-        "v(vtune)": np.full(t.size, vtune),
-    })
+        "v(xdut.xfine.gp)": gate + 0.3 * np.sin(phase),
+        "v(xdut.xfine.gn)": gate - 0.3 * np.sin(phase),
+        "v(vtune)": vtune,
+    }
 
 
 def ramp(path):
@@ -86,14 +91,7 @@ def ramp(path):
     gate = 0.15 + 0.9 * t / t[-1]
     hertz = F0 + RAMP_HZ * np.tanh((gate - POINT) / RAMP_WIDTH)
     phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * np.diff(t))))
-    write_wrdata(path, {
-        "time": t,
-        "v(xdut.p)": 0.6 + 0.5 * np.sin(phase),
-        "v(xdut.n)": 0.6 - 0.5 * np.sin(phase),
-        "v(xdut.xfine.gp)": gate + 0.3 * np.sin(phase),
-        "v(xdut.xfine.gn)": gate - 0.3 * np.sin(phase),
-        "v(vtune)": gate + 0.25,
-    })
+    write_wrdata(path, tank_columns(t, phase, gate, gate + 0.25))
 
 
 def make_run(folder, codes=(0, 4, 7), tune_order=(1, -1), point=POINT):

@@ -32,65 +32,76 @@ The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn a
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit c94c8f9, with an empty HOME, on 2026-12-23 (verdict SIGNOFF PASS). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer and inductor are schematic; signoff labels such rows "met on the schematic", since two cells of the netlist have no layout. The Source column says so as "extracted core".
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit 1e05008, with an empty HOME, on 2026-12-23 (the CI run of 1e05008; verdict SIGNOFF OPEN, with only the calibration search's five rows open). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
 | band_low       | 4.8 GHz or less   | 4.607 GHz    | ff_cold      | extracted core |
-| band_high      | 5.6 GHz or more   | 5.896 GHz    | ss_hot       | extracted core |
+| band_high      | 5.6 GHz or more   | 5.897 GHz    | ss_hot       | extracted core |
 | band_overlap   | 30 MHz or more    | 161 MHz      | ss_hot       | extracted core |
-| startup        | 100 ns or less    | 8.1 ns       | ss_hot       | extracted core |
+| startup        | 100 ns or less    | 8.2 ns       | ss_hot       | extracted core |
 | settle         | 2 % or less       | 0.028 %      | ss_hot       | extracted core |
-| amplitude      | 0.4 to 1.3 V      | 0.806 to 1.069 V | ss_hot, ff_cold | extracted core |
+| amplitude      | 0.4 to 1.3 V      | 0.806 to 1.068 V | ss_hot, ff_cold | extracted core |
 | gm_margin      | 2.5 or more       | 2.74         | ss_hot       | extracted core |
 | tail_filter    | 6 dB or more      | 7.8 dB       | ff_cold      | extracted core |
-| imbalance      | 3 % or less       | 1.05 %       | tt sample 23 | extracted core |
-| power          | 10 mW or less     | 8.49 mW      | tt           | extracted core |
-| function_tt    | 0.3 V or more     | 0.515 V      | tt           | extracted core |
-| function       | 0.3 V or more     | 0.472 V      | ss_hot       | extracted core |
-| model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core (CI run of c94c8f9) |
-| phase_noise    | -110 dBc/Hz (stretch) | -114.2 dBc/Hz, estimate | tt | extracted core |
-| flicker_corner | 1 MHz (stretch)   | 77 kHz, estimate | tt       | extracted core |
-| core_area      | reported          | 29161 um2    | bounding box | layout         |
+| imbalance      | 3 % or less       | 1.39 %       | tt sample 30 | extracted core |
+| power          | 10 mW or less, on vdd | 8.49 mW  | tt           | extracted core |
+| function_tt    | 0.3 V or more     | 0.483 V      | tt           | extracted core |
+| function       | 0.3 V or more     | 0.441 V      | ss_hot       | extracted core |
+| chain_tt       | 0 errors, tt      | 0            | tt           | extracted core, whole circuit |
+| chain          | 0 errors          | 0            | every corner | extracted core, whole circuit |
+| model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core |
+| cal_search, cal_reset, cal_route, cal_slack_slow, cal_slack_fast | see the lock | not built yet | | open in `signoff/pending` |
+| phase_noise    | -110 dBc/Hz (stretch) | -105.0 dBc/Hz, estimate, missed | tt, code 0, vtune 0.235 V | extracted core |
+| flicker_corner | 1 MHz (stretch)   | 862 kHz, estimate | tt, at the phase_noise point | extracted core |
+| core_area      | reported          | 30107 um2    | bounding box | layout         |
 
-The project adds rows of its own, from the same run. The tune port's rows hold the budgets of the gate bias (design review, finding C1), and gate_offset holds the settling of every band run (finding C2).
+The power row is the specification's, written for the VCO, and is judged on vdd alone. The chain draws 3.84 mW more on vdd_div at tt (power, same run), 12.3 mW in all, which misses the project's own 10 mW aim for both together (stretch row total_power, listed in `signoff/pending`).
 
-| Row           | Limit              | Worst        | Corner  | Source         |
-|---------------|--------------------|--------------|---------|----------------|
-| device_stress | 1.5 V or less      | 1.33 V       | ff_cold | extracted core |
-| start_phase   | 0.9 or more        | 0.991        | ss_cold | extracted core |
-| gate_offset   | 4 mV or less       | 1.30 mV      | ss_hot  | extracted core |
-| fine_range    | 100 fF or more     | 104.1 fF     | ff_cold | extracted core |
-| tune_tau      | 16 ns or less      | 5.2 ns       | ss_hot  | extracted core |
-| tune_load     | 0.15 mS or less    | 0.134 mS     | ss_cold | extracted core |
-| tune_fm       | -116 dBc/Hz or less, tt | -118.8 dBc/Hz, estimate | tt | extracted core |
+The project adds rows of its own, from the same run. The tune port's rows hold the budgets of the gate bias (design review, finding C1), gate_offset holds the settling of every band run (finding C2), open_reference holds the start-up kick with ibias open (finding H1), and the chain's rows hold its behaviour with en low and the quadrature of I and Q.
 
-Kvco at the two tune ends (band, same run) runs from -596 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
+| Row            | Limit              | Worst        | Corner  | Source         |
+|----------------|--------------------|--------------|---------|----------------|
+| device_stress  | 1.5 V or less      | 1.33 V       | ff_cold | extracted core |
+| start_phase    | 0.9 or more        | 0.9995       | ff_cold | extracted core |
+| open_reference | 0.2 mA or less peak to peak | 0.035 mA | ss_hot | extracted core |
+| gate_offset    | 4 mV or less       | 0.36 mV      | tt      | extracted core |
+| fine_range     | 100 fF or more     | 104.2 fF     | ff_cold | extracted core |
+| tune_tau       | 16 ns or less      | 5.2 ns       | ss_hot  | extracted core |
+| tune_load      | 0.15 mS or less    | 0.134 mS     | ss_cold | extracted core |
+| tune_fm        | -116 dBc/Hz or less, tt | -118.8 dBc/Hz, estimate | tt | extracted core |
+| chain_off      | 10 uA or less      | 3.09 uA      | ss_hot  | whole circuit  |
+| chain_clk_off  | 0.1 V or less      | 0.9 uV       | ss_hot  | whole circuit  |
+| quadrature     | -3 to 3 degrees    | -1.21 to 1.76 degrees | tt samples 17 and 9 | extracted core, prescaler |
+| total_power    | 10 mW (stretch)    | 12.3 mW, missed | tt   | whole circuit  |
 
-The phase-noise estimate is a sum of terms, each an estimate from `.noise` and settled transients (phasenoise at tt, same run; design notes, section 3):
+In the chain bench (same run) the buffer gives the prescaler 0.414 V differential peak or more (ss_cold), the prescaler's I swings 0.34 V or more single-ended and the second divider 0.35 V or more (ss_hot and ss_cold), clk_div's duty lies between 51.4 and 54.6 %, and the chain draws 2.46 to 3.80 mA on vdd_div (3.23 mA at tt). Kvco at the two tune ends (band, same run) runs from -597 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
 
-| Term at 1 MHz                  | Code 4          | Code 0          |
-|--------------------------------|-----------------|-----------------|
-| core white floor (Leeson)      | -116.6 dBc/Hz   | -115.2 dBc/Hz   |
-| tune resistors' FM             | -118.9 dBc/Hz   | -116.6 dBc/Hz   |
-| tail flicker by pushing        | -125.7 dBc/Hz   | -125.3 dBc/Hz   |
-| tail white by pushing          | -133.8 dBc/Hz   | -133.5 dBc/Hz   |
-| sum                            | -114.2 dBc/Hz   | -112.6 dBc/Hz   |
-| 1/f-cubed corner               | 77 kHz          | 57 kHz          |
-| Kvco at 0.6 V                  | -416 MHz/V      | -540 MHz/V      |
-| pushing by tail current        | -2.46 MHz/mA    | +3.37 MHz/mA    |
+The phase-noise estimate is a sum of terms, each an estimate from `.noise` and settled transients (phasenoise at tt, same run; design notes, section 3). It is read where Kvco is steepest at codes 0, 4 and 7, found by a vtune ramp read against the fine gates' mean, and the worst of the three sums is the row's figure. The tail's white noise near twice the carrier, folded down through the center tap's second-harmonic sensitivity, is counted as its own term.
 
-The noise of the bench's own 50 ohm vtune source (-131.4 dBc/Hz at code 4) is left out of the sum. The pushing is a difference of about 0.5 MHz between two settled runs, and at code 0 its sign has changed between layouts, so the tail terms are known to a few dB only.
+| Term at 1 MHz                  | Code 0, 0.235 V | Code 4, 0.235 V | Code 7, 0.295 V |
+|--------------------------------|-----------------|-----------------|-----------------|
+| core white floor (Leeson)      | -114.4 dBc/Hz   | -115.9 dBc/Hz   | -116.7 dBc/Hz   |
+| tune resistors' FM             | -109.6 dBc/Hz   | -113.4 dBc/Hz   | -115.1 dBc/Hz   |
+| tail flicker by pushing        | -108.4 dBc/Hz   | -108.7 dBc/Hz   | -109.6 dBc/Hz   |
+| tail white by pushing          | -116.6 dBc/Hz   | -116.9 dBc/Hz   | -117.8 dBc/Hz   |
+| tail white folded from 2 f0    | -133.8 dBc/Hz   | -134.4 dBc/Hz   | -136.3 dBc/Hz   |
+| sum                            | -105.0 dBc/Hz   | -106.5 dBc/Hz   | -107.5 dBc/Hz   |
+| 1/f-cubed corner               | 862 kHz         | 1.46 MHz        | 1.58 MHz        |
+| Kvco, settled                  | -1216 MHz/V     | -782 MHz/V      | -645 MHz/V      |
+| pushing by tail current        | -23.7 MHz/mA    | -17.3 MHz/mA    | -15.6 MHz/mA    |
 
-The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, and the row function on the extracted core at the four corners, worst 0.472 V at ss_hot), has an area of 29161 um2 and 1843 fF of wiring over all its nets (lomvco_core.wiring_fF). The wiring on p and n is 100 and 102 fF, against 120 fF (100 fF beyond the schematic's 20 fF estimate). `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.325 ohm to the pair, which misses it and stands in `signoff/pending` with its reason.
+The worst point misses the stretch row's -110 dBc/Hz, and stands in `signoff/pending`. At the steepest point the pushing is about ten times that at 0.6 V (-2.5 MHz/mA at code 4), so the tail's flicker leads the sum with the tune resistors' FM; the flatter tune curve of the plan's next step is the design's answer. The noise of the bench's own 50 ohm vtune source (-122.1 dBc/Hz at code 0) is left out of the sum.
+
+The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, the row function on the extracted core at the four corners, and the planted layout fault caught), has an area of 30107 um2, 0.4 % over the plan's 30000 um2 since the start-up kick gained its latch. `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.325 ohm to the pair, which misses it and stands in `signoff/pending` with its reason.
 
 ![Core layout](doc/img/lomvco_core_layout.png)
 
 The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_core_png.py`: the pair at the top, the bank below it, the tail's switches and logic, the tail array and the 8 pF filter at the bottom.
 
-The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors) are run by `make crossings`, outside CI, on the same netlists; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.767 GHz at ff_cold_wcs, least overlap 128 MHz at ff_hot_lv). The project's fine_range misses at two of them (82.0 fF at ff_hot_lv, 98.7 fF at ss_hot_bcs) and stands in `signoff/pending`; power, a row of tt alone, reads 10.27 mW at ff_cold_wcs.
+The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and vdd_div 0.1 V above vdd at ss_hot and below it at ff_cold) are run by `make crossings`, outside CI, on the netlists of commit 5056255; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there, the chain among them with no error at any of the six (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.768 GHz at ff_cold_wcs, least overlap 128.6 MHz at ff_hot_lv). The project's fine_range misses at ff_hot_lv (82.1 fF) and ss_hot_bcs (98.7 fF), and chain_off at ff_hot_lv (34.0 uA, leakage at fast and hot); both stand in `signoff/pending`. Two entries of that run read "not measured" (chain_off at ss_cold_hv, 0.004 uA, and gate_offset at ss_hot_bcs, 0.12 mV): the sign-off tool took those small figures for a missing unit prefix, and the configuration has since declared them as printed. power, a row of tt alone, reads 10.28 mW at ff_cold_wcs.
 
-The same run took 1528 s of wall time for the whole of `.ci/run` on 8 cores: 1167 s in the rows of `signoff/lomvco.toml` and 313 s in its two planted faults. Its transient benches took 1.65 million steps (steps in each post script's output) and the model bench 0.69 million (its ngspice logs), at 2.5 to 5.9 ms a step; the band runs and the model bench are the longest.
+{{CI_TIME}}
 
 ## 3. Ports
 
