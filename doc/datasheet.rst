@@ -17,31 +17,42 @@ lowest bands, whose tank loss is highest, get more current.
 
 The core (pair, tail, filter and bank) is drawn and extracted. The fine
 capacitors and the buffer are schematic, and the inductor is a lumped model of
-1.2 nH with a Q of 10 at 5 GHz, outside the core.
+1.2 nH with a Q of 10 at 5 GHz, outside the core. A divider chain on its own
+supply, vdd_div, divides the buffer's output by 2 into quadrature clocks for
+the SerDes and on down to a CMOS clock, clk_div, at one sixteenth of the VCO
+frequency (section 7). The VCO and the chain together are the whole circuit,
+lomvco_clk.
 
 1.1 Block diagram
 -----------------
 
 ::
 
-                 vdd
-                  |
-    ibias, en, b2 -[ tail: PMOS mirror, b2 segment, start-up kick ]-- ct --+--[ filter: 8 pF cmim ]-- vss
-                          |                                               |
-                         ibuf                        [ inductor 1.2 nH, center tap at ct ]
-                          |                             |                          |
-                          |              p -------------+--------------------------+------------- n
-                          |              |   [ pair: cross-coupled NMOS, 2 x 160 um ]            |
-                          |              |   [ bank: 7 cmim units p to n, b2 b1 b0, off plates at ct ]
-                          |              |   [ fine: MOS capacitors, AC-coupled, vtune ]         |
-                          +--------------+---[ buffer: AC-coupled CML, 1.6 mA ]------------------+
-                                                       |            |
-                                                     outp         outn  --> divider input
+                   vdd                                                      vdd_div
+                    |                                                          |
+      ibias, en, b2 -[ tail: PMOS mirror, b2 segment, one-shot start-up kick ]-- ct --+--[ filter: 8 pF cmim ]-- vss
+                            |                                               |
+                           ibuf                        [ inductor 1.2 nH, center tap at ct ]
+                            |                             |                          |
+                            |              p -------------+--------------------------+------------- n
+                            |              |   [ pair: cross-coupled NMOS, 2 x 160 um ]            |
+                            |              |   [ bank: 7 cmim units p to n, b2 b1 b0, off plates at ct ]
+                            |              |   [ fine: MOS capacitors, AC-coupled, vtune ]         |
+                            +--------------+---[ buffer: AC-coupled CML, 1.6 mA ]------------------+
+                                                         |            |
+                                                       outp         outn
+                                                         |            |
+      ibias_div, en --[ bias mirror ]--[ prescaler: CML master-slave /2 ]--> outi_p outi_n (I), outq_p outq_n (Q), f/2
+                                             | I                        | Q
+                                       [ divider: CML /2 ]        [ running copy, load only ]
+                                             |
+                                       [ CML to CMOS ]--[ CMOS /4, reset by en ]--> clk_div, f/16
 
 1.2 Ports
 ---------
 
-The macro has the ports below, in the order of its subcircuit.
+The VCO, lomvco, has the ports below, in the order of its subcircuit. The
+whole circuit adds the chain's ports of section 7.1.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +95,8 @@ The macro has the ports below, in the order of its subcircuit.
    * - outp, outn
      - output
      - CML
-     - buffered clock to the divider input, rppd loads to vdd
+     - buffered clock to the divider input, rppd loads to vdd; inside
+       lomvco_clk they drive the prescaler
 
 1.3 Operating conditions
 ------------------------
@@ -101,6 +113,11 @@ The rows of the specification are judged over the conditions below.
      - Maximum
      - Unit
    * - supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - supply vdd_div, within 0.1 V of vdd
      - 1.08
      - 1.2
      - 1.32
@@ -127,14 +144,16 @@ The rows of the specification are judged over the conditions below.
      -
    * - load on outp and outn
      -
-     - CML divider input
+     - the chain's prescaler
      -
-     - clock pair of 8 um / 0.13 um NMOS with 15 fF of wire on each side
+     - its clock input through 144 fF of cmim (23 fF measured before its
+       clock pair grew from 8 to 10 um, not measured since) and 15 fF of wire
+       on each side
 
 The sign-off corners pair slow process with 1.08 V and fast process with
 1.32 V, and move the passives with the transistors: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 125 C, wcs passives) and
-ff_cold (1.32 V, -40 C, bcs passives).
+ff_cold (1.32 V, -40 C, bcs passives), each with vdd_div at vdd.
 
 1.4 Absolute maximum ratings
 ----------------------------
@@ -149,7 +168,7 @@ them, so no higher rating is given.
    * - Parameter
      - Rating
      - Reason
-   * - vdd to vss
+   * - vdd and vdd_div to vss
      - 1.32 V
      - highest supply simulated. The peak drain-source and gate-drain voltages
        of the pair, tail and bank switches and the fine gates stay at 1.33 V
@@ -171,15 +190,16 @@ them, so no higher rating is given.
 ==========
 
 Every figure in this datasheet comes from one run unless it names another:
-``.ci/run`` in a fresh clone of commit c94c8f9, with an empty HOME, on
-2026-12-23, which ended SIGNOFF PASS on ``signoff/lomvco.toml`` and
-``signoff/lomvco_core.toml`` (the CI run). Its folder
-``build/signoff/lomvco`` in that clone holds the waveforms and spectra that
-the plots are drawn from. In that run the core is the extracted layout
+``.ci/run`` in a fresh clone of commit d70d45f, with an empty HOME, on
+2026-12-23 (the CI run), which ended SIGNOFF OPEN on ``signoff/lomvco.toml``,
+with only the five rows of the calibration search open in
+``signoff/pending``, and SIGNOFF PASS on ``signoff/lomvco_core.toml``. Its
+folder ``build/signoff/lomvco`` in that clone holds the waveforms and spectra
+that the plots are drawn from. In that run the core is the extracted layout
 (Magic's extraction with each device's fingers merged), and the fine
-capacitors, buffer and inductor are schematic. The sign-off tool labels such
-rows "met on the schematic", since two cells of the netlist have no layout.
-Figures of the model are marked as such.
+capacitors, buffer, inductor and divider chain are schematic. The sign-off
+tool labels such rows "met on the schematic", since those cells have no
+layout. Figures of the model are marked as such.
 
 2.1 Rows of the specification
 -----------------------------
@@ -205,9 +225,9 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - band_high
      - 5.6 GHz or more
-     - 5.896 GHz
+     - 5.897 GHz
      - ss_hot
-     - 296 MHz
+     - 297 MHz
      - extracted core
    * - band_overlap
      - 30 MHz or more
@@ -217,9 +237,9 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - startup
      - 100 ns or less
-     - 8.1 ns
+     - 8.2 ns
      - ss_hot
-     - 91.9 ns
+     - 91.8 ns
      - extracted core
    * - settle
      - 2 % or less
@@ -229,9 +249,9 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - amplitude
      - 0.4 to 1.3 V
-     - 0.806 to 1.069 V
+     - 0.806 to 1.068 V
      - ss_hot, ff_cold
-     - 0.406 V low, 0.231 V high
+     - 0.406 V low, 0.232 V high
      - extracted core
    * - gm_margin
      - 2.5 or more
@@ -247,64 +267,86 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - imbalance
      - 3 % or less
-     - 1.05 %
-     - tt, sample 23 of 30
-     - 1.95 %
+     - 1.39 %
+     - tt, sample 30 of 30
+     - 1.61 %
      - extracted core
    * - power
-     - 10 mW or less, tt
+     - 10 mW or less, tt, on vdd
      - 8.49 mW
      - tt
      - 1.51 mW
      - extracted core
    * - function_tt
      - 0.3 V or more, tt
-     - 0.515 V
+     - 0.483 V
      - tt
-     - 0.215 V
+     - 0.183 V
      - extracted core
    * - function
      - 0.3 V or more
-     - 0.472 V
+     - 0.441 V
      - ss_hot
-     - 0.172 V
+     - 0.141 V
      - extracted core
+   * - chain_tt
+     - no error, tt
+     - 0
+     - tt
+     - 
+     - extracted core, whole circuit
+   * - chain
+     - no error
+     - 0
+     - every corner
+     - 
+     - extracted core, whole circuit
    * - model
      - 1 % or less
      - 0.398 %
      - ss_cold
      - 0.60 %
      - model against extracted core
+   * - cal_search, cal_reset, cal_route, cal_slack_slow, cal_slack_fast
+     - as locked
+     - not built yet
+     - 
+     - 
+     - open in signoff/pending
    * - phase_noise (stretch)
      - -110 dBc/Hz or less at 1 MHz, tt
-     - -114.2 dBc/Hz, estimate
-     - tt
-     - 4.2 dB
+     - -105.0 dBc/Hz, estimate, missed
+     - tt, code 0, vtune 0.235 V
+     - -5.0 dB
      - extracted core
    * - flicker_corner (stretch)
      - 1 MHz or less, tt
-     - 77 kHz, estimate
-     - tt
-     - 923 kHz
+     - 862 kHz, estimate
+     - tt, at the phase_noise point
+     - 138 kHz
      - extracted core
    * - core_area (stretch)
      - reported
-     - 29161 um2
+     - 30107 um2
      - bounding box
-     -
+     - 
      - layout
 
-The gm_margin row is judged at ss_cold and ss_hot only, and power and
-function_tt at tt only, as the specification names them. The two stretch rows
-of the phase noise are estimates from ``.noise`` and settled transients
-(section 3.3). The stretch rows are printed and gate nothing.
+The gm_margin row is judged at ss_cold and ss_hot only, and power, chain_tt
+and function_tt at tt only, as the specification names them. The power row
+was written for the VCO and is judged on vdd alone; the chain's own supply is
+given in section 7.4. The two stretch rows of the phase noise are estimates
+from ``.noise`` and settled transients (section 3.3), read at the steepest
+Kvco; the stretch rows are printed and gate nothing. The calibration search
+is not built yet, so its rows stand open.
 
 2.2 Rows of the project
 -----------------------
 
 The project adds rows of its own for device stress, the start phase, the
-settling of the band runs and the tune port. They are given below from the CI
-run.
+start-up kick without a reference, the settling of the band runs, the tune
+port, the chain with en low, the quadrature of I and Q under mismatch, and the
+power of the VCO and chain together. They are given below from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -324,21 +366,27 @@ run.
      - extracted core
    * - start_phase
      - 0.9 or more
-     - 0.991
-     - ss_cold
-     - 0.091
+     - 0.9995
+     - ff_cold
+     - 0.0995
+     - extracted core
+   * - open_reference
+     - 0.2 mA or less peak to peak
+     - 0.035 mA
+     - ss_hot
+     - 0.165 mA
      - extracted core
    * - gate_offset
      - 4 mV or less
-     - 1.30 mV
-     - ss_hot
-     - 2.70 mV
+     - 0.36 mV
+     - tt
+     - 3.64 mV
      - extracted core
    * - fine_range
      - 100 fF or more
-     - 104.1 fF
+     - 104.2 fF
      - ff_cold
-     - 4.1 fF
+     - 4.2 fF
      - extracted core
    * - tune_tau
      - 16 ns or less
@@ -358,11 +406,36 @@ run.
      - tt
      - 2.8 dB
      - extracted core
+   * - chain_off
+     - 10 uA or less
+     - 3.09 uA
+     - ss_hot
+     - 6.9 uA
+     - whole circuit
+   * - chain_clk_off
+     - 0.1 V or less
+     - 0.9 uV
+     - ss_hot
+     - 0.1 V
+     - whole circuit
+   * - quadrature
+     - -3 to 3 degrees
+     - -1.21 to 1.76 degrees
+     - tt, samples 17 and 9 of 30
+     - 1.24 degrees
+     - extracted core, prescaler
+   * - total_power (stretch)
+     - 10 mW or less, tt
+     - 12.3 mW, missed
+     - tt
+     - -2.3 mW
+     - whole circuit
 
 The fine range misses 100 fF at two crossings outside the sign-off corners
-(82.0 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),
-where band_overlap still holds with 128 and 186 MHz. The crossings table
-(lomvco at crossings, section 2) gives every row there.
+(82.1 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),
+where band_overlap still holds with 128.6 and 186.1 MHz, and chain_off misses
+at ff_hot_lv (34.0 uA). The crossings table (lomvco at crossings, section 2)
+gives every row there.
 
 3. Tune port
 ============
@@ -384,24 +457,24 @@ frequency falls as vtune rises.
      - ss_hot
      - ff_cold
    * - 0
-     - -596
+     - -597
      - -726
      - -585
      - -562
    * - 1
      - -551
      - -665
-     - -538
+     - -539
      - -522
    * - 2
-     - -510
+     - -511
      - -613
      - -497
      - -487
    * - 3
      - -475
      - -568
-     - -460
+     - -461
      - -456
    * - 4
      - -418
@@ -474,59 +547,84 @@ its source (lomvco design notes, section 1.3).
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate. It
 is the sum of the terms below, each taken from ``.noise`` at the operating
-point and from settled transients (phasenoise bench at tt, CI run). The core's
-white floor is Leeson's formula with the pair's drain noise and the tank's Rp
-and Q. The tune resistors' FM term is the noise on the mean of the two fine
-gates times Kvco. The tail terms are the tail's noise current into ct times the
-pushing, measured with the reference current 2 % above and below 300 uA.
+point and from settled transients (phasenoise bench at tt, CI run). The
+terms are read where Kvco is steepest at codes 0, 4 and 7: a vtune ramp read
+against the mean of the fine gates finds the steepest 50 mV chord, and a
+settled pair of runs 25 mV either side of it gives Kvco. The core's white
+floor is Leeson's formula with the pair's drain noise and the tank's Rp and
+Q. The tune resistors' FM term is the noise on the mean of the two fine
+gates times Kvco. The tail terms are the tail's noise current into ct times
+the pushing, measured with the reference current 2 % above and below
+300 uA, and the tail's white noise near twice the carrier times its
+conversion through the center tap's second harmonic, measured by a small
+current injected into ct at 2 f0 + 300 MHz, both sidebands counted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Term at 1 MHz
-     - Code 4
-     - Code 0
+     - Code 0, 0.235 V
+     - Code 4, 0.235 V
+     - Code 7, 0.295 V
    * - core white floor (Leeson)
-     - -116.6 dBc/Hz
-     - -115.2 dBc/Hz
+     - -114.4 dBc/Hz
+     - -115.9 dBc/Hz
+     - -116.7 dBc/Hz
    * - tune resistors' FM
-     - -118.9 dBc/Hz
-     - -116.6 dBc/Hz
+     - -109.6 dBc/Hz
+     - -113.4 dBc/Hz
+     - -115.1 dBc/Hz
    * - tail flicker by pushing
-     - -125.7 dBc/Hz
-     - -125.3 dBc/Hz
+     - -108.4 dBc/Hz
+     - -108.7 dBc/Hz
+     - -109.6 dBc/Hz
    * - tail white by pushing
+     - -116.6 dBc/Hz
+     - -116.9 dBc/Hz
+     - -117.8 dBc/Hz
+   * - tail white folded from 2 f0
      - -133.8 dBc/Hz
-     - -133.5 dBc/Hz
+     - -134.4 dBc/Hz
+     - -136.3 dBc/Hz
    * - sum
-     - -114.2 dBc/Hz
-     - -112.6 dBc/Hz
+     - -105.0 dBc/Hz
+     - -106.5 dBc/Hz
+     - -107.5 dBc/Hz
    * - 1/f-cubed corner
-     - 77 kHz
-     - 57 kHz
-   * - Kvco at 0.6 V
-     - -416 MHz/V
-     - -540 MHz/V
+     - 862 kHz
+     - 1.46 MHz
+     - 1.58 MHz
+   * - Kvco, settled
+     - -1216 MHz/V
+     - -782 MHz/V
+     - -645 MHz/V
    * - pushing by tail current
-     - -2.46 MHz/mA
-     - +3.37 MHz/mA
+     - -23.7 MHz/mA
+     - -17.3 MHz/mA
+     - -15.6 MHz/mA
 
-The noise of the testbench's own 50 ohm vtune source (-131.4 dBc/Hz at code 4)
-is left out of the sum. The pushing is a difference of about 0.5 MHz between
-two settled runs, and at code 0 its sign has changed between layouts, so the
-tail terms are known to a few dB only.
+The worst point, code 0 at vtune 0.235 V, gives -105.0 dBc/Hz and misses the
+stretch row's -110 dBc/Hz. The steepest points lie at the bottom of the tune
+range, and there the pushing is about ten times its value at 0.6 V
+(-2.5 MHz/mA at code 4), so the tail's flicker and the tune resistors' FM lead
+the sum. The flatter tune curve of the plan's next step is the design's answer.
+A scratch copy of the bench read at code 4 and 0.6 V gave -114.2 dBc/Hz,
+and its tail white terms there (-134.2 dBc/Hz baseband and -134.2 dBc/Hz
+folded, -131.2 dBc/Hz together) lie within 0.3 dB of the design review's
+impulse-sensitivity estimate of -131.5 dBc/Hz. The noise of the testbench's own
+50 ohm vtune source (-122.1 dBc/Hz at code 0) is left out of the sum.
 
 .. figure:: img/phase_noise.png
-   :alt: phase-noise estimate by term against offset, tt, code 4
+   :alt: phase-noise estimate by term against offset, tt, worst code
 
-   Phase-noise estimate by term from 10 kHz to 10 MHz at tt, code 4 and
-   vtune 0.6 V, drawn from the phasenoise outputs of the CI run
-   (``build/signoff/lomvco/spec/phasenoise/tt``, extracted core, fine
-   capacitors and buffer schematic). Each term is recomputed over offset from
-   the bench's own files and agrees with its printed 1 MHz figure within
-   0.01 dB. The core floor is known as one white level and is drawn at its
-   Leeson slope; Kvco and pushing are taken as flat over offset.
+   Phase-noise estimate by term from 10 kHz to 10 MHz at tt at the worst
+   point (code 0, vtune 0.235 V), drawn from the phasenoise outputs of the CI
+   run (extracted core, fine capacitors and buffer schematic). Each term is
+   recomputed over offset from the bench's own files and agrees with its
+   printed 1 MHz figure within 0.01 dB. The core floor is known as one white
+   level and is drawn at its Leeson slope; Kvco and pushing are taken as flat
+   over offset.
 
 4. Start-up, code steps and tuning records
 ==========================================
@@ -548,23 +646,23 @@ sign. The table gives the CI run's figures at each corner (extracted core).
      - ripple, worse run (%)
      - phase_follow
    * - tt
-     - 5.27
-     - 5.28
+     - 5.34
+     - 5.35
      - 0.020
      - 1.000
    * - ss_cold
-     - 7.42
-     - 7.41
+     - 7.54
+     - 7.55
      - 0.028
-     - 0.991
+     - 1.000
    * - ss_hot
-     - 8.09
-     - 8.11
+     - 8.21
+     - 8.21
      - 0.028
-     - 0.999
+     - 1.000
    * - ff_cold
-     - 3.57
-     - 3.57
+     - 3.61
+     - 3.61
      - 0.013
      - 1.000
 
@@ -572,12 +670,20 @@ At ss_hot the tank's start decays to a few microvolts before the tail is on,
 and the two runs still end in antiphase, so the output phase follows the
 start.
 
+A third run leaves ibias open (the testbench's sink has no reference
+current) with en high. The start-up kick fires once after en rises and then
+latches off until en falls, so the tail sits still: the supply current over
+60 to 200 ns has a mean of 0.014 to 0.026 mA and a peak-to-peak swing of
+0.020 to 0.035 mA over the four corners (open_mean_ma and open_swing_ma, row
+open_reference). The first kick, which re-armed whenever the detector fell,
+ran in 15 to 40 ns bursts of up to 2.7 mA there (lomvco design review
+findings, section 4, H1).
+
 .. figure:: img/startup.png
    :alt: start-up envelope from +1 mV and -1 mV at ss_hot
 
    Start-up at ss_hot from +1 mV and -1 mV, drawn from the startup outputs of
-   the CI run (``build/signoff/lomvco/spec/startup/ss_hot``, extracted core,
-   fine capacitors and buffer schematic). Top, the largest tank swing in each
+   the CI run (extracted core, fine capacitors and buffer schematic). Top, the largest tank swing in each
    0.25 ns over the whole 120 ns. Bottom, the last 2 ns of both runs.
 
 4.2 Code steps
@@ -835,29 +941,29 @@ gives what changed and why. The 16 nm figures are those of that section.
        (section 1, R4). tail_filter is 7.8 dB at worst (ff_cold)
 
 The 16 nm section gives -108 dBc/Hz at 1 MHz at typical from its own
-simulation. lomvco's estimate is -114.2 dBc/Hz at tt, code 4 (section 3.3),
+simulation. lomvco's estimate is -105.0 dBc/Hz at tt at its worst point
+(code 0, vtune 0.235 V) and -114.2 dBc/Hz at code 4 and 0.6 V (section 3.3),
 from ``.noise`` and not from a periodic noise analysis, so the two are not
 compared directly.
 
 6. Core area and layout
 =======================
 
-The drawn core measures 29161 um2 (bounding box, lomvco_core.area_um2, against
-a budget of 30000 um2) and carries 1843 fF of wiring over all its nets
-(lomvco_core.wiring_fF). Both come from ``signoff run
-signoff/lomvco_core.toml`` in the CI run (SIGNOFF PASS: drc, lvs, pex and the
-row function on the extracted core). The inductor lands on p, n and ct at the
-top edge.
+The drawn core measures 30107 um2 (bounding box, lomvco_core.area_um2), 0.4 %
+over the plan's budget of 30000 um2, since the start-up kick gained its latch
+(seven devices). The figure comes from ``signoff run
+signoff/lomvco_core.toml`` in the CI run (SIGNOFF PASS: drc, lvs, pex, the
+row function on the extracted core and the planted layout fault). The
+inductor lands on p, n and ct at the top edge.
 
 .. figure:: img/lomvco_core_layout.png
    :alt: layout of the lomvco core
    :width: 280px
 
    Layout of the core, drawn by ``layout/lomvco_core_png.py`` from the GDS
-   that ``make layout`` builds (layout script unchanged since commit ab3839d):
-   the pair at the top, the
-   bank below it, the tail's switches and logic, the tail array and the 8 pF
-   filter at the bottom.
+   that ``make layout`` builds (layout script unchanged since commit
+   3969716): the pair at the top, the bank below it, the tail's switches and
+   logic, the tail array and the 8 pF filter at the bottom.
 
 7. Divider chain
 ================
@@ -917,12 +1023,88 @@ VCO's.
 7.2 Results
 -----------
 
-{{CHAIN_RESULTS}}
+The chain bench runs the whole circuit, lomvco_clk, with the extracted core,
+at code 0 with vtune at 0.2 V (the top of the band) and code 7 with vtune at
+1.0 V (the bottom), and counts from 15 to 55 ns every cycle of I, Q and
+clk_div that is not 2, 2 and 16 input periods long within a quarter period,
+and every cycle where Q does not lag I. Its figures from the CI run are given
+below; swings are single-ended peak to peak and the least of the two codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - errors, codes 0 and 7
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clk_div cycles counted, code 0 / code 7
+     - 14 / 10
+     - 14 / 10
+     - 14 / 9
+     - 14 / 10
+   * - buffer output, differential peak (V)
+     - 0.473
+     - 0.414
+     - 0.427
+     - 0.504
+   * - prescaler I swing (V)
+     - 0.482
+     - 0.367
+     - 0.343
+     - 0.546
+   * - second divider swing (V)
+     - 0.454
+     - 0.353
+     - 0.368
+     - 0.513
+   * - quadrature error, worse code (degrees)
+     - 0.10
+     - 0.11
+     - 0.10
+     - 0.06
+   * - clk_div duty (%)
+     - 52.1 to 52.7
+     - 53.4 to 54.6
+     - 53.4 to 54.6
+     - 51.4 to 51.8
+   * - chain current on vdd_div (mA)
+     - 3.23
+     - 2.46
+     - 2.70
+     - 3.80
+
+Under mismatch (30 samples at tt, code 4, vtune 0.6 V, imbalance bench with
+the prescaler as the buffer's load) Q lags I by 90 degrees within -1.21 to
+1.76 degrees (row quadrature). With en low the chain draws 0.008 to 3.09 uA
+on vdd_div over the four corners and clk_div stays within 0.9 uV of vss (rows
+chain_off and chain_clk_off, power bench). The prescaler swings above the
+plan's 0.4 V at tt and ff_cold, where its tails run above their ss_hot
+current. The chain also divides with no error at the six crossings of
+``make crossings``, among them vdd_div 0.1 V above vdd at ss_hot and 0.1 V
+below it at ff_cold (lomvco at crossings, section 2).
 
 7.3 Input sensitivity
 ---------------------
 
-{{SENSITIVITY}}
+The prescaler's least dividing input against frequency comes from
+``make sensitivity``, outside CI, on the prescaler's schematic with its bias
+and loads, the buffer replaced by a sine at its output common mode behind
+300 ohm (lomvco prescaler input sensitivity, sections 1 to 3, from commit
+5056255). The latches free-run at 6.14 GHz at tt, 5.46 GHz at ss_hot and
+6.84 GHz at ff_cold, input equivalent, and the curve is least sensitive near
+there (20 mV). Toward the bottom of the chain's input range it needs more:
+291 mV at 4.5 GHz at tt, 233 mV at ss_hot and 364 mV at ff_cold, against the
+plan's 200 mV over 4.3 to 6.2 GHz, which is missed and stands in
+``signoff/pending``. The buffer gives 0.414 V or more in the chain bench, so
+the least margin is at ff_cold at the bottom of the band (about 4.6 GHz with
+0.50 V against about 0.36 V needed).
 
 .. figure:: img/sensitivity.png
    :alt: least dividing input of the prescaler against frequency
@@ -935,5 +1117,38 @@ VCO's.
 7.4 Power by supply
 -------------------
 
-{{POWER}}
+The table gives the power of each supply at tt, code 7, from the power
+bench of the CI run. The specification's power row is judged on vdd, the
+VCO's supply, for which it was written; the chain's supply is given beside
+it, and the sum misses the project's own aim of 10 mW (stretch row
+total_power).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Supply
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - vdd, VCO with its references (mW)
+     - 8.49
+     - 6.67
+     - 6.90
+     - 10.35
+   * - vdd_div, divider chain (mW)
+     - 3.84
+     - 2.62
+     - 2.87
+     - 4.98
+   * - both (mW)
+     - 12.32
+     - 9.29
+     - 9.77
+     - 15.33
+
+The chain draws 3.20 mA at tt against the plan's 2.5 mA, because each
+prescaler latch needs 0.8 mA for its hold gain at ss_hot (lomvco design
+notes, section 6.1).
 

@@ -390,6 +390,32 @@ specification depends on these budgets alone.
      - the range is smallest where fast MOS or 125 C meet bcs capacitors;
        band_overlap holds there with 128 and 186 MHz. Listed in
        ``signoff/pending``
+   * - prescaler sensitivity
+     - 200 mV differential peak over 4.3 to 6.2 GHz at every corner
+     - 291 mV at 4.5 GHz at tt, 233 mV at ss_hot, 364 mV at ff_cold
+       (``make sensitivity`` of commit 5056255); 20 mV near the free-running
+       frequency
+     - the latches must free-run near 5.5 GHz at ss_hot to reach the top of
+       the band, so at the bottom of the band at tt and ff_cold they need a
+       large input to be pulled down. The buffer gives 0.414 V or more and
+       the chain row holds at every corner and crossing. Listed in
+       ``signoff/pending``
+   * - chain current at tt
+     - 2.5 mA on vdd_div
+     - 3.20 mA (power, CI run)
+     - the prescaler's hold gain at ss_hot goes with its swing I R, so each
+       latch needs 0.8 mA with 845 ohm (section 6.1). Listed in
+       ``signoff/pending``
+   * - prescaler output swing
+     - 0.25 to 0.4 V
+     - 0.343 V at ss_hot to 0.546 V at ff_cold (chain, CI run)
+     - the swing is set for hold gain at ss_hot and grows with the tails at
+       the fast corner; the second divider and the converter take it
+   * - core area
+     - 30000 um2
+     - 30107 um2 (lomvco_core.area_um2, CI run)
+     - the start-up kick's latch (seven devices, finding H1) widened the
+       tail's logic row
    * - fine capacitor loss
      - 0.15 mS
      - 0.13 to 0.22 mS by the first channel-resistance check; the kit's

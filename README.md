@@ -32,7 +32,7 @@ The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn a
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit 1e05008, with an empty HOME, on 2026-12-23 (the CI run of 1e05008; verdict SIGNOFF OPEN, with only the calibration search's five rows open). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit d70d45f, with an empty HOME, on 2026-12-23 (the CI run of d70d45f; verdict SIGNOFF OPEN, with only the calibration search's five rows open). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
