@@ -31,7 +31,7 @@ ikick   xdut.xvco.n xdut.xvco.p pulse(0 {kick/10p} 0 1p 1p 9p 1)
 
 * The CMOS divider's dynamic nodes float at DC while its clock holds, and the
 * operating point failed at ss_cold; 1 Tohm from every node to ground gives
-* them a DC path and moves no figure (1 pA a node).
+* them a DC path at about 1 pA a node.
 .option rshunt=1e12
 
 * A symmetric latch holds its balanced operating point under a clock, where

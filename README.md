@@ -101,7 +101,7 @@ The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_c
 
 The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and vdd_div 0.1 V above vdd at ss_hot and below it at ff_cold) are run by `make crossings`, outside CI, on the netlists of commit 5056255; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there, the chain among them with no error at any of the six (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.768 GHz at ff_cold_wcs, least overlap 128.6 MHz at ff_hot_lv). The project's fine_range misses at ff_hot_lv (82.1 fF) and ss_hot_bcs (98.7 fF), and chain_off at ff_hot_lv (34.0 uA, leakage at fast and hot); both stand in `signoff/pending`. Two entries of that run read "not measured" (chain_off at ss_cold_hv, 0.004 uA, and gate_offset at ss_hot_bcs, 0.12 mV): the sign-off tool took those small figures for a missing unit prefix, and the configuration has since declared them as printed. power, a row of tt alone, reads 10.28 mW at ff_cold_wcs.
 
-{{CI_TIME}}
+The CI run took 1410 s of wall time for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-23): 952 s in the rows of `signoff/lomvco.toml`, 413 s in its three planted faults, and under a minute for `signoff/lomvco_core.toml`. The time is a rough figure: an earlier release ran in about half its time here on another machine of the same kind (design review, finding E4). The band runs, the model bench and phasenoise (214,000 steps) are the longest, and the chain bench takes 55,000 steps a corner at 3.6 to 4.9 ms a step.
 
 ## 3. Ports
 
