@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from lomvco_meas import frequency, load_wrdata, zero_crossings
+from lomvco_meas import frequency, load_wrdata
 from lomvco_meas.bench import emit, run_dir
 from lomvco_meas.chain import divides, sensitivity
 from lomvco_meas.checks import MeasurementError
@@ -48,7 +48,6 @@ def main():
     free = load_wrdata(folder / "sens_free.txt")
     vi = free["v(xload.outi_p)"] - free["v(xload.outi_n)"]
     try:
-        zero_crossings(free["time"], vi)
         free_ghz = 2 * frequency(free["time"], vi, 10e-9, free["time"][-1]) / 1e9
     except MeasurementError:
         free_ghz = 0.0

@@ -95,6 +95,17 @@ def quadrature_error_deg(t, vi, vq, t_start, t_stop, min_cycles=4):
     return float(np.mean(lags) - 90.0)
 
 
+def _half_rate_errors(t, input_edges, vi, vq):
+    """Cycle errors of I and of Q, and Q's lag a cycle, between the second and last
+    but one input edges, so that every output edge has an input phase."""
+    i_edges = _edges(t, vi, input_edges[1], input_edges[-2], required=False)
+    q_edges = _edges(t, vq, input_edges[1], input_edges[-2], required=False)
+    expected = (len(input_edges) - 3) // 2 - 1
+    return (cycle_errors(input_edges, i_edges, 2, expected),
+            cycle_errors(input_edges, q_edges, 2, expected),
+            quadrature(i_edges, q_edges))
+
+
 def duty_pct(t, v, t_start, t_stop):
     """Mean high time over period of v (centred on zero), in percent, whole cycles only."""
     rising = _edges(t, v, t_start, t_stop, "rising")
@@ -127,18 +138,10 @@ def chain_figures(t, vin, vi, vq, vclk, t_start, t_stop):
         raise MeasurementError(
             f"the window holds {periods} input periods, under {16 * MIN_CLOCK_CYCLES}")
 
-    # output edges at least one input period inside the window
-    inner = (input_edges[1], input_edges[-2])
-    i_edges = _edges(t, vi, *inner, required=False)
-    q_edges = _edges(t, vq, *inner, required=False)
-    clock_edges = _edges(t, vclk, *inner, required=False)
-    span = periods - 2
+    i_errors, q_errors, lags = _half_rate_errors(t, input_edges, vi, vq)
+    clock_edges = _edges(t, vclk, input_edges[1], input_edges[-2], required=False)
+    clock_errors = cycle_errors(input_edges, clock_edges, 16, (periods - 2) // 16 - 1)
 
-    i_errors = cycle_errors(input_edges, i_edges, 2, span // 2 - 1)
-    q_errors = cycle_errors(input_edges, q_edges, 2, span // 2 - 1)
-    clock_errors = cycle_errors(input_edges, clock_edges, 16, span // 16 - 1)
-
-    lags = quadrature(i_edges, q_edges)
     lag_errors = int(np.count_nonzero(~((lags > 0) & (lags < 180))))
     good = lags[(lags > 0) & (lags < 180)]
     quadrature_deg = float(np.mean(good) - 90.0) if good.size else float("nan")
@@ -158,15 +161,11 @@ def chain_figures(t, vin, vi, vq, vclk, t_start, t_stop):
 def divides(t, vin, vi, vq, t_start, t_stop):
     """True when every I and Q cycle in the window lasts 2 input periods and Q lags I."""
     input_edges = _edges(t, vin, t_start, t_stop)
-    i_edges = _edges(t, vi, input_edges[1], input_edges[-2], required=False)
-    q_edges = _edges(t, vq, input_edges[1], input_edges[-2], required=False)
     span = len(input_edges) - 3
     if span < 8:
         raise MeasurementError(f"{span} input periods in the window, 8 needed")
-    wrong = (cycle_errors(input_edges, i_edges, 2, span // 2 - 1)
-             + cycle_errors(input_edges, q_edges, 2, span // 2 - 1))
-    lags = quadrature(i_edges, q_edges)
-    return wrong == 0 and lags.size > 0 and bool(np.all((lags > 0) & (lags < 180)))
+    i_errors, q_errors, lags = _half_rate_errors(t, input_edges, vi, vq)
+    return i_errors + q_errors == 0 and lags.size > 0 and bool(np.all((lags > 0) & (lags < 180)))
 
 
 def sensitivity(passed):
