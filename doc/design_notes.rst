@@ -990,3 +990,20 @@ a CML latch sits balanced and stands for no state of its clocked load.
        the first nanoseconds of the run relax them through their loads
      - power reads the disabled current over 30 to 40 ns (0.22 uA in a
        scratch run at tt)
+   * - the whole circuit's operating point failed at ss_cold (gmin and
+       source stepping both gave up)
+     - the CMOS divider's dynamic nodes have no DC path while its clock holds
+     - ``.option rshunt=1e12`` in ``rig_clk.spice``, about 1 pA a node
+   * - an ``.ic`` on xdut.xdiv.outi_p was refused as a syntax error
+     - a port of lomvco_clk is the outer net, so the inner name does not exist
+     - the rig sets the outer nets outi_p and outi_n
+   * - the core's own sign-off failed its function deck once the deck loaded
+     the prescaler (CI run of 1e05008)
+     - that configuration lists only the core, and its locked corners set no
+       vdd_div
+     - it includes the prescaler's netlist and a one-line file that sets
+       vdd_div to vdd
+   * - the sensitivity record first showed no division at most points
+     - the prescaler started at its balanced operating point, as in the
+       benches before their tip
+     - the sensitivity deck starts the latch tipped too
