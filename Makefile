@@ -21,7 +21,7 @@ all: netlist
 #  Set-up: Python packages and the tools that the flow calls
 # ---------------------------------------------------------------------------
 
-TOOLS := ngspice xschem klayout openvaf signoff
+TOOLS := ngspice xschem klayout openvaf verilator iverilog vvp yosys openroad signoff
 
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -45,7 +45,7 @@ test: setup netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted model
+signoff: netlist layout build/netlist/lomvco_core_lvs.spice extracted model cosim
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -171,6 +171,41 @@ records: model
 	$(PYTHON) scripts/model_records.py --runs build/signoff/lomvco --run-name "$(RUN)" \
 	    --limits signoff/lomvco.limits.toml --work build/records/model --out doc/records \
 	    --csv build/records/model/tuning.csv
+
+# ---------------------------------------------------------------------------
+#  Calibration search for d_cosim, and its record
+# ---------------------------------------------------------------------------
+
+COSIM   := build/cal/lomvco_cal_cosim.so
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+
+.PHONY: cosim calibration flow
+
+cosim: $(COSIM)
+
+# vlnggen exits 0 even when Verilator fails, so the old library is removed
+# first and the new one checked for. Its compiler flags are Verilator's own
+# (-Os -fpic), with no -march option.
+$(COSIM): benches/cal/lomvco_cal_cosim.v rtl/lomvco_cal.sv
+	@mkdir -p build/cal
+	rm -rf $@ build/cal/lomvco_cal_cosim_obj_dir
+	cd build/cal && ngspice -b $(VLNGGEN) -- --top-module lomvco_cal_cosim --build-jobs 2 \
+	    $(CURDIR)/benches/cal/lomvco_cal_cosim.v $(CURDIR)/rtl/lomvco_cal.sv > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen made no $@; see build/cal/vlnggen.log"; exit 1; }
+
+# The search hardened by the kit's stock OpenROAD flow into build/flow; the
+# bench calflow runs the same script afresh and reads its timing.
+flow:
+	rm -rf build/flow
+	bash flow/lomvco_cal.sh
+
+# The search around the model at every corner, every 10 MHz from 4.7 to
+# 5.8 GHz, from the parameters fitted in the last signoff run.
+calibration: model cosim
+	@test -n "$(RUN)" || { echo "name the signoff run: make calibration RUN='...'"; exit 1; }
+	$(PYTHON) scripts/calibration_record.py --runs build/signoff/lomvco --run-name "$(RUN)" \
+	    --limits signoff/lomvco.limits.toml --work build/records/calibration \
+	    --out doc/records/calibration.rst
 
 # ---------------------------------------------------------------------------
 #  Core layout and its LVS netlist

@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.band_post import TANK_HENRY, WINDOW, gate_offsets_mv
 from lomvco_meas import frequency, load_wrdata
 from lomvco_meas.bench import FIGURE, emit, environment
+from lomvco_meas.calsearch import (CAL_TUNE, NODES, check_log, judge, read_vcd, schedule, searches,
+                                   table_lines, targets)
 from lomvco_meas.checks import MeasurementError, positive
 from lomvco_meas.deck import inline, subckt_names
 from lomvco_meas.model import Parameters, agreement, disjoint, fit, model_hertz
@@ -24,6 +26,12 @@ MODEL_DECK = "benches/model_va.sp"
 SOURCE = ROOT / "model/lomvco.va"
 OSDI = ROOT / "build/model/lomvco.osdi"
 GATE_LIMIT_MV = 4.0
+
+# calibration search
+SEARCH_DECK = "benches/cal_search.sp"
+COSIM = ROOT / "build/cal/lomvco_cal_cosim.so"
+COSIM_SOURCES = [ROOT / "rtl/lomvco_cal.sv", ROOT / "benches/cal/lomvco_cal_cosim.v"]
+SEARCH_TARGETS = targets(4.8e9, 5.6e9, 20e6)
 
 # Fit codes 0, 3, 4 and 7 carry b0 and b1 together, so a unit wired to the
 # wrong bit leaves the fit alone and shows at the check codes.
@@ -70,16 +78,22 @@ def point_lines(points, vdd):
     return blocks
 
 
-def model_deck(parameters, blocks, vdd):
-    """The model deck with the fitted card and the given control lines."""
+def model_deck(parameters, blocks, vdd, deck=MODEL_DECK, netlist=None):
+    """The model deck with the fitted card and the given control lines.
+
+    netlist lines, when given, replace the deck's '* search' line.
+    """
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters._asdict().items())
-    text = (ROOT / MODEL_DECK).read_text()
-    for line in ("* model\n", "* osdi\n", "* points\n"):
+    text = (ROOT / deck).read_text()
+    marks = ("* model\n", "* osdi\n", "* points\n") + (("* search\n",) if netlist is not None else ())
+    for line in marks:
         if line not in text:
-            raise MeasurementError(f"{MODEL_DECK} has no '{line.strip()}' line")
+            raise MeasurementError(f"{deck} has no '{line.strip()}' line")
     text = text.replace("* model\n", f".model lomvco_fitted lomvco_freq l_tank={TANK_HENRY} "
                                      f"{card} v_logic={vdd / 2}\n", 1)
     text = text.replace("* osdi\n", f"pre_osdi {OSDI}\n", 1)
+    if netlist is not None:
+        text = text.replace("* search\n", "\n".join(netlist) + "\n", 1)
     return text.replace("* points\n", "\n".join(blocks), 1)
 
 
@@ -96,6 +110,43 @@ def finish(process, log):
     if code != 0 or re.search(r"^\s*Error", text, re.M):
         raise MeasurementError(f"ngspice failed (exit {code}); see {log.name}")
     return text
+
+
+def search_deck(parameters, vdd, stimulus, stop):
+    netlist = [f".param vdd = {vdd}", f".param vcal = {CAL_TUNE}",
+               f'.model cal_logic d_cosim simulation="{COSIM}" delay=1p',
+               f'.model stimulus d_source input_file="{stimulus}"']
+    control = ["save freq", f"esave {' '.join(NODES)}", f"tran 10n {stop:.9g}",
+               f"eprvcd {' '.join(NODES)} > cal_search.vcd", ""]
+    return model_deck(parameters, control, vdd, SEARCH_DECK, netlist)
+
+
+def fresh(path, sources, target):
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; make {target} builds it")
+    for source in sources:
+        if path.stat().st_mtime < source.stat().st_mtime:
+            raise MeasurementError(f"{path} is older than {source.name}; make {target} builds it")
+
+
+# ----------------------------------------------------------------------------
+#  Calibration search
+# ----------------------------------------------------------------------------
+
+def run_search(folder, parameters, vdd, hertz):
+    """The search in ngspice around the model, one target after another."""
+    fresh(COSIM, COSIM_SOURCES, "cosim")
+    folder = folder.resolve()
+    plan = schedule(hertz)
+    stimulus = folder / "cal_search_stimulus.txt"
+    stimulus.write_text(plan.text)
+    trace = folder / "cal_search.vcd"
+    trace.unlink(missing_ok=True)
+    process, log = start(folder, "cal_search", search_deck(parameters, vdd, stimulus, plan.stop))
+    check_log(finish(process, log))
+    if not trace.is_file():
+        raise MeasurementError(f"ngspice wrote no {trace.name}; see cal_search.log")
+    return searches(read_vcd(trace.read_text()), plan)
 
 
 # ----------------------------------------------------------------------------
@@ -139,10 +190,8 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
     vdd = positive("SIGNOFF_VDD", float(environment("SIGNOFF_VDD")))
-    if not OSDI.is_file():
-        raise MeasurementError(f"{OSDI} is missing; make model compiles it")
-    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise MeasurementError(f"{OSDI} is older than {SOURCE.name}; make model compiles it")
+    fresh(OSDI, [SOURCE], "model")
+    fresh(COSIM, COSIM_SOURCES, "cosim")
     disjoint([(code, tune, 1.0) for code, tune in FIT_POINTS],
              [(code, tune, 1.0) for code, tune in CHECK_POINTS])
 
@@ -175,6 +224,16 @@ def main():
         emit(f"error_{label(code, tune)}_pct", error)
     print(f"# worst check point: code {result.worst[0]} at {result.worst[1]} V")
     emit("error_pct", result.error_pct)
+
+    # calibration search around the model just fitted
+    calibration = judge(parameters, TANK_HENRY, run_search(folder, parameters, vdd, SEARCH_TARGETS))
+    print("\n".join(table_lines(calibration.rows)))
+    emit("search_failures", calibration.failures)
+    if calibration.worst_spare is None:
+        raise MeasurementError("no search picked a band without error; see cal_search.vcd")
+    emit("worst_spare_mhz", calibration.worst_spare / 1e6)
+    emit("shortfall_mhz", calibration.shortfall / 1e6)
+    emit("search_us", calibration.search_time * 1e6)
 
 
 if __name__ == "__main__":

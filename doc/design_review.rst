@@ -351,9 +351,9 @@ the reader's own at the points in question. The table lists its findings.
 ===================================================
 
 The plan's sections on the divider chain and the calibration search were
-read by one reviewer with no part in them. The chain's findings are covered
-by this release; D1 to D6 belong to the calibration search and are covered by
-the work that builds it.
+read by one reviewer with no part in them. The chain's findings were covered
+when the chain was built, and D1 to D6 now by the calibration search, its
+bench around the model, its Icarus testbench and its flow.
 
 .. list-table::
    :header-rows: 1
@@ -370,27 +370,31 @@ the work that builds it.
      - serious
      - the search's row counts targets held with less than 50 MHz to spare;
        the shortfall against the best band is printed
-     - cal_search at every corner, with the calibration search (pending)
+     - cal_search at every corner (model bench, after each corner's fit);
+       worst_spare_mhz and shortfall_mhz printed beside it
    * - D2
      - en high with a dead tank: the prescaler runs free and every window
        counts alike, so the search ends without error
      - serious
      - error when the first two windows differ by fewer than 12 counts
-     - search bench case with the frequency held fixed, with the search
-       (pending)
+     - calreset: a clk_div that does not follow the code must raise error
+       with the code kept (row cal_error, every case)
    * - D3
      - a stopped clk_div leaves an old count to be read
      - serious
      - the counter clears on the synchronized enable; an acknowledge must
        return within 8 clk_ref cycles. In the chain, en low holds clk_div low
        and turns every tail off
-     - chain_off and chain_clk_off (power, every corner); the search's
-       stopped-clock case comes with the search (pending)
+     - chain_off and chain_clk_off (power, every corner); calreset stops
+       clk_div before a search, in its first and in its third window, and
+       then runs an ordinary search that must end on the nearest band (rows
+       cal_error and cal_pick)
    * - D4
      - a search bench fed from committed parameters would go stale
      - serious
      - the search runs inside the model bench after each corner's fit
-     - cal_search at every corner (pending)
+     - cal_search at every corner, on the parameters that the same run of
+       the model bench has just fitted
    * - D5
      - CI time: the chain and its fault add 100 to 150 s
      - minor
@@ -401,8 +405,9 @@ the work that builds it.
      - a false path over the count bus overrides its max delay
      - minor
      - max delay alone on the count bus, false paths into the first
-       synchronizer flops
-     - cal_slack_slow and cal_slack_fast (pending)
+       synchronizer flops, and a reset synchronizer in each domain
+     - cal_slack_slow and cal_slack_fast (calflow, the routed layout read one
+       corner at a time with a 5% derate)
    * - D7
      - the VCO and chain together draw about 11.5 mW at tt against the
        specification's 10 mW, which was written for the VCO

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  calibration_record.py  calibration search around the model, every corner
+# ============================================================================
+
+import argparse
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.model import TANK_HENRY, run_search
+from lomvco_meas.calsearch import CAL_TUNE, REF_HZ, SPARE_HZ, judge, targets
+from lomvco_meas.checks import MeasurementError
+from scripts.codestep_record import git, grid, paragraph
+from scripts.model_records import corner_parameters
+
+TARGETS = targets(4.7e9, 5.8e9, 10e6)
+BAND = (4.8e9, 5.6e9)
+PARALLEL = 2
+SOURCES = ("rtl", "benches/cal", "benches/cal_search.sp", "benches/model.py", "model",
+           "lomvco_meas/calsearch.py", "lomvco_meas/model.py")
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+def run_corner(runs, work, corner, vdd):
+    parameters = corner_parameters(runs, corner)
+    folder = work / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    return parameters, run_search(folder, parameters, vdd, TARGETS)
+
+
+def in_band(hertz):
+    return BAND[0] - 1.0 <= hertz <= BAND[1] + 1.0
+
+
+# ----------------------------------------------------------------------------
+#  Document
+# ----------------------------------------------------------------------------
+
+def mhz(value):
+    return "-" if value is None else f"{value / 1e6:.0f}"
+
+
+def outcome(row):
+    if row.code is None:
+        return "no done"
+    if row.error:
+        return "error"
+    return f"{row.code} ({row.spare / 1e6:.0f})"
+
+
+def summary_table(banded, results, vdds):
+    body = []
+    for corner, result in banded.items():
+        times = [row.time for row in results[corner].rows if row.time is not None]
+        body.append([corner, f"{vdds[corner]:g}", str(len(result.rows)), str(result.failures),
+                     mhz(result.worst_spare), mhz(result.shortfall),
+                     "-" if not times else f"{1e6 * min(times):.2f} to {1e6 * max(times):.2f}"])
+    header = ["Corner", "vdd (V)", "Targets", "Failures", "Worst spare (MHz)",
+              "Shortfall (MHz)", "Search time (us)"]
+    return grid(header, body)
+
+
+def sides(result):
+    return (("below", [row for row in result.rows if row.hertz < BAND[0] - 1.0]),
+            ("above", [row for row in result.rows if row.hertz > BAND[1] + 1.0]))
+
+
+def outside_table(results):
+    body = []
+    for corner, result in results.items():
+        for side, rows in sides(result):
+            codes = sorted({row.code for row in rows if row.code is not None and not row.error})
+            errors = sum(row.code is not None and row.error for row in rows)
+            unfinished = sum(row.code is None for row in rows)
+            missed = [row.hertz for row in rows if row.spare is not None and row.spare < 0.0]
+            reach = "-" if not missed else f"{min(missed) / 1e9:.2f} to {max(missed) / 1e9:.2f}"
+            body.append([corner, side, ", ".join(map(str, codes)) or "-", str(errors),
+                         str(unfinished), str(len(missed)), reach])
+    header = ["Corner", "Side", "Codes picked", "Errors", "No done", "Not held", "Not held (GHz)"]
+    return grid(header, body)
+
+
+def outside_words(results):
+    words = []
+    for index, edge in enumerate(BAND):
+        rows = [row for result in results.values() for row in sides(result)[index][1]]
+        codes = sorted({row.code for row in rows if row.code is not None and not row.error})
+        stopped = sum(row.code is None or row.error for row in rows)
+        side = "Below" if index == 0 else "Above"
+        picks = ("no code" if not codes else f"code {codes[0]}" if len(codes) == 1
+                 else "codes " + ", ".join(map(str, codes)))
+        ending = ("and every search ends without error" if not stopped
+                  else f"and {stopped} searches end in error or never raise done")
+        words.append(f"{side} {edge / 1e9:g} GHz the search picks {picks} over the corners, {ending}.")
+    return " ".join(words)
+
+
+def target_table(results):
+    corners = list(results)
+    body = []
+    for index, target in enumerate(TARGETS):
+        first = results[corners[0]].rows[index]
+        cells = [f"{target / 1e9:.2f}", str(first.count)]
+        cells += [outcome(results[corner].rows[index]) for corner in corners]
+        body.append(cells)
+    return grid(["Target (GHz)", "Count"] + corners, body)
+
+
+def document(banded, results, vdds, run_name, commit, changed):
+    source = "as committed" if not changed else "with uncommitted changes in " + ", ".join(changed)
+    title = "lomvco calibration search around the model"
+    lines = [".. Generated by make calibration (scripts/calibration_record.py) from the model",
+             f".. parameters of {run_name}. Rerun the target rather than edit this file.", "",
+             "=" * len(title), title, "=" * len(title), ""]
+    lines += paragraph(f"""
+        The calibration search lomvco_cal (rtl/lomvco_cal.sv, built by Verilator
+        and run in ngspice through d_cosim) was run around the Verilog-A model
+        model/lomvco.va at every corner, from commit {commit} {source}. The
+        model parameters are those fitted by the model bench in {run_name}.
+        clk_ref runs at {REF_HZ / 1e6:g} MHz, vtune is held at {CAL_TUNE} V, and
+        clk_div is made from the model's frequency over 16. These are model
+        figures, not transistor runs.""")
+
+    lines += ["1. Targets in the band", "======================", ""]
+    lines += paragraph(f"""
+        A band holds a target with the spare min(f(n, 0.2 V) - f, f - f(n,
+        1.0 V)). A target fails when the picked band holds it with less than
+        {SPARE_HZ / 1e6:g} MHz to spare, or when its search raises error or never
+        raises done. The shortfall is the largest difference between the spare
+        of the best band and the spare of the picked one. The search time runs
+        from the rising edge of start to the rising edge of done, over every
+        target of the record. The figures for the targets from
+        {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz, every 10 MHz, are given
+        below.""")
+    lines += summary_table(banded, results, vdds) + [""]
+
+    lines += ["2. Targets outside the band", "===========================", ""]
+    lines += paragraph(f"""
+        {outside_words(results)} A picked band that does not reach its target
+        at one tune end has a negative spare, and the PLL cannot lock there.
+        The codes picked on each side, and the targets that the picked band
+        does not hold, are given below.""")
+    lines += outside_table(results) + [""]
+
+    lines += ["3. Every target", "===============", ""]
+    lines += paragraph("""
+        The picked code and its spare in MHz are given below for each target,
+        with the target count of clk_div cycles in one window.""")
+    lines += target_table(results) + [""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+#  Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="writes the calibration record")
+    parser.add_argument("--runs", type=Path, required=True, help="out folder of the signoff run")
+    parser.add_argument("--run-name", required=True, help="the run, as the record names it")
+    parser.add_argument("--limits", type=Path, required=True, help="limits file that names the corners")
+    parser.add_argument("--work", type=Path, required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.run_name.strip():
+            raise MeasurementError("the run that fitted the parameters must be named")
+        try:
+            limits = tomllib.loads(args.limits.read_text())
+            vdds = {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"{args.limits}: no corners ({error})") from error
+        for corner in vdds:
+            corner_parameters(args.runs, corner)
+
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            jobs = {corner: pool.submit(run_corner, args.runs, args.work, corner, vdd)
+                    for corner, vdd in vdds.items()}
+            runs = {corner: job.result() for corner, job in jobs.items()}
+        results = {corner: judge(parameters, TANK_HENRY, found)
+                   for corner, (parameters, found) in runs.items()}
+        banded = {corner: judge(parameters, TANK_HENRY, [search for search in found if in_band(search.hertz)])
+                  for corner, (parameters, found) in runs.items()}
+
+        commit = git("rev-parse", "--short", "HEAD").strip()
+        changed = sorted({line[3:] for line in git("status", "--porcelain", "--", *SOURCES)
+                          .splitlines() if line.strip()})
+        text = document(banded, results, vdds, args.run_name, commit, changed)
+    except (MeasurementError, OSError) as error:
+        print(f"calibration_record: {error}", file=sys.stderr)
+        return 1
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
