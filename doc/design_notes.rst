@@ -1007,3 +1007,62 @@ a CML latch sits balanced and stands for no state of its clocked load.
      - the prescaler started at its balanced operating point, as in the
        benches before their tip
      - the sensitivity deck starts the latch tipped too
+
+7. Calibration search
+=====================
+
+The search (``rtl/lomvco_cal.sv``) takes the band whose count at the
+calibration voltage lies nearest the target. Three successive-approximation
+windows (code 4, then 2 or 6, then an odd code) bracket the target between
+two adjacent codes, and the count of each side is kept as the search goes, so
+the nearer one is known without a fourth window. Only when every count falls
+below the target is code 0 still unmeasured, and a fourth window reads it.
+The most-margin pick at a fixed voltage was not taken, because no voltage
+from 0.38 to 0.48 V serves every corner (design review, finding D1). The
+nearest pick keeps 73.6 MHz or more of spare over the targets of the row at
+ss_cold, ff_cold and tt in scratch runs of the model bench (``signoff sim``
+at each corner, before the CI run), against the row's 50 MHz.
+
+On error the code goes back to the one that was set before the search, and
+done rises with error, so a controller that waits for done never hangs.
+The window counter clears on the first clk_div edge of each window rather
+than when the window closes, so a clk_div that stops between searches
+cannot leave its last count to be read (finding D3).
+
+In the model bench the search runs as a Verilator model through d_cosim,
+behind a wrapper (``benches/cal/lomvco_cal_cosim.v``) with one input and one
+output vector, because ngspice's vlnggen script may reorder the ports of the
+top module.
+
+7.1 Timing of the crossings
+---------------------------
+
+The constraints (``flow/lomvco_cal.sdc``) keep the count bus timed by a max
+delay of one clk_ref period from the counter's flops, and false paths only
+into the first flop of each synchronizer and into the clk_div reset
+synchronizer. With every exception taken out, a scratch run of the flow
+failed setup by 0.78 ns and 5.6 ns on the two crossings, as finding D6
+expects. Both clocks are timed on the flow's one nominal extraction
+(``6_final.spef``) at the slow and fast libraries. The flow repairs with
+setup and hold margins of 0.3 and 0.15 ns. With 0.1 ns for each, a scratch
+run left 0.102 ns of setup slack at the slow library and 0.100 ns of hold
+slack at the fast one. The tightest path is the carry chain of the 12-bit
+counter at 2.5 ns, at the slow library.
+
+7.2 Failures
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - a failed Verilator build left the old library in place with exit 0
+     - vlnggen returns 0 when Verilator fails
+     - make removes the library first and fails when no new one appears
+   * - Icarus refused the first reset testbench
+     - it has no unpacked array parameters, and ``before`` is a reserved
+       word of SystemVerilog
+     - the band table became a function, the variable was renamed

@@ -5,7 +5,6 @@
 
 import argparse
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from benches.model import TANK_HENRY, run_search
 from lomvco_meas.calsearch import CAL_TUNE, REF_HZ, SPARE_HZ, judge, targets
 from lomvco_meas.checks import MeasurementError
 from scripts.codestep_record import git, grid, paragraph
-from scripts.model_records import corner_parameters
+from scripts.model_records import corner_parameters, corner_supplies
 
 TARGETS = targets(4.7e9, 5.8e9, 10e6)
 BAND = (4.8e9, 5.6e9)
@@ -174,11 +173,7 @@ def main(argv=None):
     try:
         if not args.run_name.strip():
             raise MeasurementError("the run that fitted the parameters must be named")
-        try:
-            limits = tomllib.loads(args.limits.read_text())
-            vdds = {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
-        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-            raise MeasurementError(f"{args.limits}: no corners ({error})") from error
+        vdds = corner_supplies(args.limits)
         for corner in vdds:
             corner_parameters(args.runs, corner)
 

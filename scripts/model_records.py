@@ -103,6 +103,15 @@ def write_table(path, banner, tables, vdds):
     path.write_text("\n".join(lines) + "\n")
 
 
+def corner_supplies(path):
+    """The supply of each corner that the limits file names, by corner name."""
+    try:
+        limits = tomllib.loads(path.read_text())
+        return {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: no corners ({error})") from error
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, required=True, help="out folder of the signoff run")
@@ -115,11 +124,7 @@ def main():
 
     if not arguments.run_name.strip():
         raise MeasurementError("the run that fitted the parameters must be named")
-    try:
-        limits = tomllib.loads(arguments.limits.read_text())
-        vdds = {corner["name"]: float(corner["vdd"]) for corner in limits["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise MeasurementError(f"{arguments.limits}: no corners ({error})") from error
+    vdds = corner_supplies(arguments.limits)
 
     tables = {}
     for corner, vdd in vdds.items():
