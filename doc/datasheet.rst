@@ -21,7 +21,9 @@ capacitors and the buffer are schematic, and the inductor is a lumped model of
 supply, vdd_div, divides the buffer's output by 2 into quadrature clocks for
 the SerDes and on down to a CMOS clock, clk_div, at one sixteenth of the VCO
 frequency (section 7). The VCO and the chain together are the whole circuit,
-lomvco_clk.
+lomvco_clk. A band-select calibration search in logic counts clk_div against
+a reference clock and picks the band code for a wanted frequency
+(section 8).
 
 1.1 Block diagram
 -----------------
@@ -47,6 +49,8 @@ lomvco_clk.
                                        [ divider: CML /2 ]        [ running copy, load only ]
                                              |
                                        [ CML to CMOS ]--[ CMOS /4, reset by en ]--> clk_div, f/16
+                                                                                       |
+      clk_ref, rst_n, start, target[11:0] --[ calibration search: window count, SAR ]--+--> code to b2 b1 b0, busy, done, error
 
 1.2 Ports
 ---------
@@ -191,15 +195,21 @@ them, so no higher rating is given.
 
 Every figure in this datasheet comes from one run unless it names another:
 ``.ci/run`` in a fresh clone of commit d70d45f, with an empty HOME, on
-2026-12-23 (the CI run), which ended SIGNOFF OPEN on ``signoff/lomvco.toml``,
-with only the five rows of the calibration search open in
-``signoff/pending``, and SIGNOFF PASS on ``signoff/lomvco_core.toml``. Its
-folder ``build/signoff/lomvco`` in that clone holds the waveforms and spectra
-that the plots are drawn from. In that run the core is the extracted layout
+2026-12-23 (the CI run), which ended SIGNOFF PASS on
+``signoff/lomvco_core.toml`` and SIGNOFF OPEN on ``signoff/lomvco.toml``
+because the calibration search was not built yet. Its folder
+``build/signoff/lomvco`` in that clone holds the waveforms and spectra that
+the plots are drawn from. In that run the core is the extracted layout
 (Magic's extraction with each device's fingers merged), and the fine
 capacitors, buffer, inductor and divider chain are schematic. The sign-off
 tool labels such rows "met on the schematic", since those cells have no
 layout. Figures of the model are marked as such.
+
+The calibration search was added in commit 372a5d0. ``.ci/run`` in a fresh
+clone of that commit, with an empty HOME, on 2026-12-24 (the CI run of
+372a5d0) ended SIGNOFF PASS on both configurations. It gave the same worst
+figure as the CI run for every row that both runs hold, and the figures of
+the calibration search in this datasheet come from it (section 8).
 
 2.1 Rows of the specification
 -----------------------------
@@ -307,12 +317,36 @@ CI run. The margin is the distance from the worst figure to the limit.
      - ss_cold
      - 0.60 %
      - model against extracted core
-   * - cal_search, cal_reset, cal_route, cal_slack_slow, cal_slack_fast
-     - as locked
-     - not built yet
+   * - cal_search
+     - 0 targets held with less than 50 MHz to spare
+     - 0 (73.6 MHz least spare)
+     - every corner (least spare at ff_cold)
+     - 23.6 MHz
+     - model, CI run of 372a5d0
+   * - cal_reset
+     - 0 outputs unknown after reset
+     - 0
+     - Icarus
      - 
+     - RTL, CI run of 372a5d0
+   * - cal_route
+     - 0 routing violations
+     - 0
+     - routed layout
      - 
-     - open in signoff/pending
+     - flow, CI run of 372a5d0
+   * - cal_slack_slow
+     - 0 ns or more, 1.08 V, 125 C, 5 % derate
+     - 0.128 ns (setup)
+     - slow library
+     - 0.128 ns
+     - flow, CI run of 372a5d0
+   * - cal_slack_fast
+     - 0 ns or more, 1.32 V, -40 C, 5 % derate
+     - 0.163 ns (hold)
+     - fast library
+     - 0.163 ns
+     - flow, CI run of 372a5d0
    * - phase_noise (stretch)
      - -110 dBc/Hz or less at 1 MHz, tt
      - -105.0 dBc/Hz, estimate, missed
@@ -337,16 +371,19 @@ and function_tt at tt only, as the specification names them. The power row
 was written for the VCO and is judged on vdd alone; the chain's own supply is
 given in section 7.4. The two stretch rows of the phase noise are estimates
 from ``.noise`` and settled transients (section 3.3), read at the steepest
-Kvco; the stretch rows are printed and gate nothing. The calibration search
-is not built yet, so its rows stand open.
+Kvco; the stretch rows are printed and gate nothing. The calibration rows
+are judged once each, except cal_search, which runs inside the model bench
+at every corner on the parameters fitted in the same run (section 8.4).
 
 2.2 Rows of the project
 -----------------------
 
 The project adds rows of its own for device stress, the start phase, the
 start-up kick without a reference, the settling of the band runs, the tune
-port, the chain with en low, the quadrature of I and Q under mismatch, and the
-power of the VCO and chain together. They are given below from the CI run.
+port, the chain with en low, the quadrature of I and Q under mismatch, the
+power of the VCO and chain together, and the calibration search's error cases
+and picks in Icarus. They are given below from the CI run, and the last two
+from the CI run of 372a5d0.
 
 .. list-table::
    :header-rows: 1
@@ -430,6 +467,18 @@ power of the VCO and chain together. They are given below from the CI run.
      - tt
      - -2.3 mW
      - whole circuit
+   * - cal_error
+     - 0 error cases missed
+     - 0 of 5
+     - Icarus
+     - 
+     - RTL, CI run of 372a5d0
+   * - cal_pick
+     - 0 searches off the nearest band
+     - 0 of 7
+     - Icarus
+     - 
+     - RTL, CI run of 372a5d0
 
 The fine range misses 100 fF at two crossings outside the sign-off corners
 (82.1 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),
@@ -1152,3 +1201,201 @@ The chain draws 3.20 mA at tt against the plan's 2.5 mA, because each
 prescaler latch needs 0.8 mA for its hold gain at ss_hot (lomvco design
 notes, section 6.1).
 
+8. Calibration search
+=====================
+
+The calibration search, lomvco_cal, picks the band code for a wanted
+frequency. It counts clk_div in a window of 256 clk_ref cycles and compares
+the count with target. Three successive-approximation windows, at code 4, then
+at code 2 or 6, then at an odd code, bracket the target between two adjacent
+codes, and the code whose count lies nearer the target is taken. A fourth
+window, at code 0, is run only when every count fell below the target. Each
+window opens 32 clk_ref cycles after a code change, so that the tank and the
+tune port have settled. The search is synthesisable SystemVerilog
+(``rtl/lomvco_cal.sv``) and is hardened by the kit's stock OpenROAD flow.
+
+The window enable crosses into clk_div through two flops and returns to
+clk_ref through two more as an acknowledge. The 12-bit counter clears on the
+first clk_div edge of a window, and its count is read in clk_ref only once
+the acknowledge has fallen, when the counter has stopped. rst_n is asserted
+asynchronously and released into each clock domain through its own
+synchronizer.
+
+8.1 Ports
+---------
+
+The search has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - reference clock, 100 MHz nominal, up to 156.25 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a search; it is synchronized into clk_ref, so
+       the search begins three clk_ref cycles later
+   * - target[11:0]
+     - input
+     - the wanted frequency as a count of clk_div cycles in one window; it
+       must be held while busy is high
+   * - clk_div
+     - input
+     - f/16 from the divider chain
+   * - code[2:0]
+     - output
+     - band code, to b2 b1 b0; 4 after reset
+   * - busy
+     - output
+     - high from the start of a search to its end
+   * - done
+     - output
+     - rises when a search ends, with or without error, and falls at the
+       next start
+   * - error
+     - output
+     - high when the last search failed; code is then the code that was set
+       before that search
+
+8.2 Use
+-------
+
+The target is computed from the wanted VCO frequency f and the reference
+frequency f_ref as
+
+::
+
+   target = round(256 f / (16 f_ref)) = round(16 f / f_ref)
+
+At 100 MHz one count is 6.25 MHz of VCO frequency, so 4.8 GHz is 768 and
+5.6 GHz is 896. While busy is high the PLL must hold vtune at the
+calibration voltage, 0.42 V, with the loop open, because every window reads
+the frequency at that voltage. Once done rises without error, the loop can
+be closed on the picked band.
+
+A search takes three windows, or four when the counts of codes 4, 2 and 1 all
+fall below the target. Each window takes 32 settling cycles, 256 counting cycles
+and the handshake, about 295 clk_ref cycles in all, so that a search ends
+within about 11.7 us at 100 MHz.
+
+8.3 Errors
+----------
+
+A search ends with error high, done high and the code set back to the one
+before the search in the cases below. A dead tank with en high lets the
+prescaler run free at its own frequency, so its count is plausible but does
+not follow the code, and the third case catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Typical cause
+   * - the acknowledge is not back within 8 clk_ref cycles of the window
+       opening or closing
+     - clk_div stopped (en low, chain off)
+   * - a window counts fewer than 64 cycles
+     - clk_div far too slow
+   * - the first two windows differ by fewer than 12 counts
+     - clk_div does not follow the code (dead tank, prescaler running free)
+
+8.4 Results
+-----------
+
+In the model bench the search runs as a Verilator model in ngspice through
+d_cosim, around the Verilog-A model with the parameters that the same bench
+has just fitted at that corner. clk_div is made from the model's frequency
+over 16, clk_ref runs at 100 MHz with 100 ps edges, and vtune is held at
+0.42 V. The row cal_search counts the targets, every 20 MHz from 4.8 to
+5.6 GHz, that the picked band holds with less than 50 MHz to spare at either
+tune end of the model, and a search that ends in error or never raises done
+counts too. The shortfall is the largest difference between the spare of
+the band with the most spare and that of the picked band (design review,
+finding D1); it gates nothing. The figures of the CI run of 372a5d0 are
+given below. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Failures of 41
+     - Least spare (MHz)
+     - Shortfall (MHz)
+     - Longest search (us)
+   * - tt
+     - 0
+     - 94.9
+     - 12.1
+     - 11.67
+   * - ss_cold
+     - 0
+     - 86.2
+     - 82.8
+     - 11.67
+   * - ss_hot
+     - 0
+     - 81.5
+     - 0.0
+     - 11.67
+   * - ff_cold
+     - 0
+     - 73.6
+     - 40.8
+     - 11.67
+
+A search of three windows takes 8.76 us and one of four 11.67 us. The
+calibration record (lomvco calibration search around the model, from
+``make calibration`` on the parameters of the same run) runs every 10 MHz
+from 4.7 to 5.8 GHz. There the least spare is 74 MHz from 4.8 to 5.6 GHz.
+Below 4.8 GHz the search picks codes 5 to 7 and above 5.6 GHz code 0, every
+search ends without error, and each picked band still holds its target.
+
+The Icarus testbench (calreset) resets the search with every other input
+unknown, then drives the inputs and releases the reset. No output bit was
+unknown after reset (row cal_reset). It then runs seven ordinary searches
+around a behavioural clk_div that follows the code, each of which ended on
+the band nearest the target (row cal_pick), and five error cases: clk_div
+stopped before a search, stopped in its first and in its third window, held
+at one frequency whatever the code, and too slow to count. Each raised error
+with the code kept (row cal_error).
+
+8.5 Layout and timing
+---------------------
+
+The search is hardened by the kit's stock OpenROAD flow (``flow/``, run by
+the bench calflow) on the sg13g2_stdcell library. Its constraints time
+clk_ref at 6.4 ns and clk_div at 2.5 ns (400 MHz, above the 388 MHz of
+6.2 GHz over 16) as asynchronous clocks. The count bus carries a max delay of
+one clk_ref period, and only the path into the first flop of each
+synchronizer is false. The routed layout is read in OpenSTA one library at a
+time with the flow's extracted parasitics and a derate of 5 % early and late.
+The figures of the CI run of 372a5d0 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Slow (1.08 V, 125 C)
+     - Fast (1.32 V, -40 C)
+   * - worst setup slack (ns)
+     - 0.128
+     - 1.521
+   * - worst hold slack (ns)
+     - 0.404
+     - 0.163
+
+Detailed routing ended with no violation. The block holds 1236 cells, 80 of
+them flip-flops, with 15923 um2 of cell area at 41 % of the core, on a die of
+233.5 um by 233.5 um. The tightest path is the carry of the 12-bit counter at
+clk_div, at the slow library.

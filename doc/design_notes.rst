@@ -1020,8 +1020,9 @@ below the target is code 0 still unmeasured, and a fourth window reads it.
 The most-margin pick at a fixed voltage was not taken, because no voltage
 from 0.38 to 0.48 V serves every corner (design review, finding D1). The
 nearest pick keeps 73.6 MHz or more of spare over the targets of the row at
-ss_cold, ff_cold and tt in scratch runs of the model bench (``signoff sim``
-at each corner, before the CI run), against the row's 50 MHz.
+every corner in the CI run of 372a5d0 (least at ff_cold), against the row's
+50 MHz, and falls short of the band with the most spare by up to 82.8 MHz
+(ss_cold).
 
 On error the code goes back to the one that was set before the search, and
 done rises with error, so a controller that waits for done never hangs.
@@ -1044,9 +1045,10 @@ synchronizer. With every exception taken out, a scratch run of the flow
 failed setup by 0.78 ns and 5.6 ns on the two crossings, as finding D6
 expects. Both clocks are timed on the flow's one nominal extraction
 (``6_final.spef``) at the slow and fast libraries. The flow repairs with
-setup and hold margins of 0.3 and 0.15 ns. With 0.1 ns for each, a scratch
-run left 0.102 ns of setup slack at the slow library and 0.100 ns of hold
-slack at the fast one. The tightest path is the carry chain of the 12-bit
+setup and hold margins of 0.3 and 0.15 ns, which left 0.128 ns of setup
+slack at the slow library and 0.163 ns of hold slack at the fast one in the
+CI run of 372a5d0. With 0.1 ns for each, a scratch run of the flow left 0.102
+and 0.100 ns. The tightest path is the carry chain of the 12-bit
 counter at 2.5 ns, at the slow library.
 
 7.2 Failures

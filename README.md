@@ -1,8 +1,8 @@
 # lomvco
 
-lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on IHP SG13G2 for the clock of a chip-to-chip SerDes. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). An NMOS cross-coupled pair restores the loss of a 1.2 nH center-tapped tank, a PMOS current source feeds the center tap, and an 8 pF MIM capacitor at that node shorts the tail's noise at twice the oscillation frequency so that it is not upconverted into phase noise. A 3-bit MIM bank selects one of eight bands, two MOS capacitors tune within a band from `vtune`, and an AC-coupled CML buffer drives the divider input.
+lomvco is a 4.8 to 5.6 GHz LC voltage-controlled oscillator, a hard macro on IHP SG13G2 for the clock of a chip-to-chip SerDes. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 125 C). An NMOS cross-coupled pair restores the loss of a 1.2 nH center-tapped tank, a PMOS current source feeds the center tap, and an 8 pF MIM capacitor at that node shorts the tail's noise at twice the oscillation frequency so that it is not upconverted into phase noise. A 3-bit MIM bank selects one of eight bands, two MOS capacitors tune within a band from `vtune`, and an AC-coupled CML buffer drives the divider input. A divider chain on its own supply brings the VCO's output down to quadrature clocks at f/2 and a CMOS clock, clk_div, at f/16, and a band-select calibration search in SystemVerilog counts clk_div against a reference clock and picks the band code for a wanted frequency.
 
-This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). A Verilog-A model (`model/lomvco.va`) maps band code and vtune to frequency; its parameters are fitted at each corner in the same run, from transistor runs of the extracted core, and it makes the records too long for CI. The datasheet is `doc/datasheet.rst`.
+This release draws the core. The pair, tail, filter and bank are laid out in KLayout's Python from the kit's PCells (`layout/lomvco_core.py`) and extracted, and every row of the specification runs on that extraction in the same CI run. The fine capacitors and the buffer stay schematic, as the specification allows, and are judged in the configuration of kind models (`signoff/lomvco.toml`). A Verilog-A model (`model/lomvco.va`) maps band code and vtune to frequency; its parameters are fitted at each corner in the same run, from transistor runs of the extracted core, and it makes the records too long for CI. The calibration search (`rtl/lomvco_cal.sv`) runs around that model at every corner in the same run, passes a reset test in Icarus, and is hardened by the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -26,13 +26,15 @@ This release draws the core. The pair, tail, filter and bank are laid out in KLa
                                    [ divider: CML /2 ]        [ running copy, load only ]
                                          |
                                    [ CML to CMOS ]--[ CMOS /4, reset by en ]--> clk_div, f/16
+                                                                                   |
+  clk_ref, rst_n, start, target[11:0] --[ calibration search: window count, SAR ]--+--> code to b2 b1 b0, busy, done, error
 ```
 
-The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The VCO (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads. The divider chain (`spice/lomvco_div.spice`) runs from its own supply vdd_div and divides the buffer's output by 2 into I and Q, and on to clk_div at one sixteenth of the VCO frequency. The whole circuit is `spice/lomvco_clk.spice`.
+The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn and extracted. The VCO (`spice/lomvco.spice`) adds the fine capacitors, the buffer and the inductor model (`spice/lomvco_ind.spice`: two 0.375 nH halves with k = 0.6 and 1.885 ohm each, Q = 10 at 5 GHz), with its own estimated wire loads. The divider chain (`spice/lomvco_div.spice`) runs from its own supply vdd_div and divides the buffer's output by 2 into I and Q, and on to clk_div at one sixteenth of the VCO frequency. The whole circuit is `spice/lomvco_clk.spice`. The calibration search (`rtl/lomvco_cal.sv`) counts clk_div over 256 cycles of clk_ref in each of three successive-approximation windows, and a fourth when needed, and takes the band whose count lies nearest the target; it is a separate block in standard cells, routed by the stock OpenROAD flow (`flow/`).
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit d70d45f, with an empty HOME, on 2026-12-23 (the CI run of d70d45f; verdict SIGNOFF OPEN, with only the calibration search's five rows open). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit d70d45f, with an empty HOME, on 2026-12-23 (the CI run of d70d45f; verdict SIGNOFF OPEN, with only the calibration search's five rows open), except the calibration rows, which come from the same run in a fresh clone of commit 372a5d0 on 2026-12-24 (the CI run of 372a5d0; verdict SIGNOFF PASS on both configurations). That run gave the same worst figure as the CI run of d70d45f for every row that both hold. The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
@@ -51,14 +53,18 @@ The table below gives the worst figure of each row of the specification over the
 | chain_tt       | 0 errors, tt      | 0            | tt           | extracted core, whole circuit |
 | chain          | 0 errors          | 0            | every corner | extracted core, whole circuit |
 | model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core |
-| cal_search, cal_reset, cal_route, cal_slack_slow, cal_slack_fast | see the lock | not built yet | | open in `signoff/pending` |
+| cal_search     | 0 targets with under 50 MHz to spare | 0 (least spare 73.6 MHz) | every corner (ff_cold) | model, CI run of 372a5d0 |
+| cal_reset      | 0 unknown outputs | 0            | Icarus       | RTL, CI run of 372a5d0 |
+| cal_route      | 0 violations      | 0            | routed layout | flow, CI run of 372a5d0 |
+| cal_slack_slow | 0 ns or more      | 0.128 ns     | 1.08 V, 125 C, 5 % derate | flow, CI run of 372a5d0 |
+| cal_slack_fast | 0 ns or more      | 0.163 ns     | 1.32 V, -40 C, 5 % derate | flow, CI run of 372a5d0 |
 | phase_noise    | -110 dBc/Hz (stretch) | -105.0 dBc/Hz, estimate, missed | tt, code 0, vtune 0.235 V | extracted core |
 | flicker_corner | 1 MHz (stretch)   | 862 kHz, estimate | tt, at the phase_noise point | extracted core |
 | core_area      | reported          | 30107 um2    | bounding box | layout         |
 
 The power row is the specification's, written for the VCO, and is judged on vdd alone. The chain draws 3.84 mW more on vdd_div at tt (power, same run), 12.3 mW in all, which misses the project's own 10 mW aim for both together (stretch row total_power, listed in `signoff/pending`).
 
-The project adds rows of its own, from the same run. The tune port's rows hold the budgets of the gate bias (design review, finding C1), gate_offset holds the settling of every band run (finding C2), open_reference holds the start-up kick with ibias open (finding H1), and the chain's rows hold its behaviour with en low and the quadrature of I and Q.
+The project adds rows of its own, from the same run (the calibration rows from the CI run of 372a5d0). The tune port's rows hold the budgets of the gate bias (design review, finding C1), gate_offset holds the settling of every band run (finding C2), open_reference holds the start-up kick with ibias open (finding H1), the chain's rows hold its behaviour with en low and the quadrature of I and Q, and cal_error and cal_pick hold the calibration search's error cases (findings D2 and D3) and its picks in an Icarus testbench around a behavioural clk_div.
 
 | Row            | Limit              | Worst        | Corner  | Source         |
 |----------------|--------------------|--------------|---------|----------------|
@@ -74,6 +80,8 @@ The project adds rows of its own, from the same run. The tune port's rows hold t
 | chain_clk_off  | 0.1 V or less      | 0.9 uV       | ss_hot  | whole circuit  |
 | quadrature     | -3 to 3 degrees    | -1.21 to 1.76 degrees | tt samples 17 and 9 | extracted core, prescaler |
 | total_power    | 10 mW (stretch)    | 12.3 mW, missed | tt   | whole circuit  |
+| cal_error      | 0 missed           | 0 of 5 error cases | Icarus | RTL, CI run of 372a5d0 |
+| cal_pick       | 0 missed           | 0 of 7 searches | Icarus  | RTL, CI run of 372a5d0 |
 
 In the chain bench (same run) the buffer gives the prescaler 0.414 V differential peak or more (ss_cold), the prescaler's I swings 0.34 V or more single-ended and the second divider 0.35 V or more (ss_hot and ss_cold), clk_div's duty lies between 51.4 and 54.6 %, and the chain draws 2.46 to 3.80 mA on vdd_div (3.23 mA at tt). Kvco at the two tune ends (band, same run) runs from -597 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
 
@@ -93,6 +101,8 @@ The phase-noise estimate is a sum of terms, each an estimate from `.noise` and s
 
 The worst point misses the stretch row's -110 dBc/Hz, and stands in `signoff/pending`. At the steepest point the pushing is about ten times that at 0.6 V (-2.5 MHz/mA at code 4), so the tail's flicker leads the sum with the tune resistors' FM; the flatter tune curve of the plan's next step is the design's answer. The noise of the bench's own 50 ohm vtune source (-122.1 dBc/Hz at code 0) is left out of the sum.
 
+The calibration search runs inside the model bench, after each corner's fit, as a Verilator model in ngspice through d_cosim around the Verilog-A model with the parameters just fitted (clk_div from the model's frequency over 16, clk_ref at 100 MHz, vtune held at 0.42 V). Over targets every 20 MHz from 4.8 to 5.6 GHz the picked band keeps at least 94.9, 86.2, 81.5 and 73.6 MHz to spare at tt, ss_cold, ss_hot and ff_cold, and falls short of the band with the most spare by 12.1, 82.8, 0 and 40.8 MHz (printed, ungated; design review, finding D1). A search takes 8.76 us, or 11.67 us when it needs a fourth window. `make calibration` records the search every 10 MHz from 4.7 to 5.8 GHz at every corner on the same run's parameters (`doc/records/calibration.rst`). Routed by the stock flow, the search holds 1236 cells (80 flip-flops) with 15923 um2 of cell area on a die of 233.5 um square; its worst slacks are 0.128 ns (setup, slow library) and 0.163 ns (hold, fast library), and the flow takes about 4.6 minutes on two threads (calflow, CI run of 372a5d0).
+
 The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, the row function on the extracted core at the four corners, and the planted layout fault caught), has an area of 30107 um2, 0.4 % over the plan's 30000 um2 since the start-up kick gained its latch. `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.325 ohm to the pair, which misses it and stands in `signoff/pending` with its reason.
 
 ![Core layout](doc/img/lomvco_core_layout.png)
@@ -101,7 +111,7 @@ The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_c
 
 The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and vdd_div 0.1 V above vdd at ss_hot and below it at ff_cold) are run by `make crossings`, outside CI, on the netlists of commit 5056255; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there, the chain among them with no error at any of the six (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.768 GHz at ff_cold_wcs, least overlap 128.6 MHz at ff_hot_lv). The project's fine_range misses at ff_hot_lv (82.1 fF) and ss_hot_bcs (98.7 fF), and chain_off at ff_hot_lv (34.0 uA, leakage at fast and hot); both stand in `signoff/pending`. Two entries of that run read "not measured" (chain_off at ss_cold_hv, 0.004 uA, and gate_offset at ss_hot_bcs, 0.12 mV): the sign-off tool took those small figures for a missing unit prefix, and the configuration has since declared them as printed. power, a row of tt alone, reads 10.28 mW at ff_cold_wcs.
 
-The CI run took 1410 s of wall time for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-23): 952 s in the rows of `signoff/lomvco.toml`, 413 s in its three planted faults, and under a minute for `signoff/lomvco_core.toml`. The time is a rough figure: an earlier release ran in about half its time here on another machine of the same kind (design review, finding E4). The band runs, the model bench and phasenoise (214,000 steps) are the longest, and the chain bench takes 55,000 steps a corner at 3.6 to 4.9 ms a step.
+The CI run of 372a5d0 took 1394 s of wall time for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-24): 940 s in the rows of `signoff/lomvco.toml` and 415 s in its four planted faults, among them the calibration search's reset fault, caught by cal_reset. The CI run of d70d45f took 1410 s for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-23): 952 s in the rows of `signoff/lomvco.toml`, 413 s in its three planted faults, and under a minute for `signoff/lomvco_core.toml`. The time is a rough figure: an earlier release ran in about half its time here on another machine of the same kind (design review, finding E4). The band runs, the model bench and phasenoise (214,000 steps) are the longest, and the chain bench takes 55,000 steps a corner at 3.6 to 4.9 ms a step.
 
 ## 3. Ports
 
@@ -119,9 +129,23 @@ The whole circuit, lomvco_clk, has the following ports. The VCO alone (lomvco) k
 | outi_p, outi_n, outq_p, outq_n | output    | CML, 10 fF or less each             | f/2 in quadrature, Q lagging I by 90 degrees                |
 | clk_div                        | output    | CMOS on vdd_div                     | f/16, to the calibration search and the PLL's divider       |
 
+The calibration search, lomvco_cal, has the following ports. The datasheet (section 8) gives its use: target is round(16 f / f_ref) for a wanted VCO frequency f (768 for 4.8 GHz at 100 MHz), and the PLL holds vtune at 0.42 V with its loop open while busy is high.
+
+| Port         | Direction | Function                                                                 |
+|--------------|-----------|--------------------------------------------------------------------------|
+| clk_ref      | input     | reference clock, 100 MHz nominal, up to 156.25 MHz                       |
+| rst_n        | input     | asynchronous reset, active low, released into each clock domain by its own synchronizer |
+| start        | input     | a rising edge starts a search                                            |
+| target[11:0] | input     | wanted frequency as a count of clk_div cycles in 256 clk_ref cycles, held while busy |
+| clk_div      | input     | f/16 from the divider chain                                              |
+| code[2:0]    | output    | band code to b2 b1 b0, 4 after reset                                     |
+| busy         | output    | high during a search                                                     |
+| done         | output    | high once a search has ended, with or without error                     |
+| error        | output    | the last search failed (clk_div stopped, too slow, or not following the code); code is back to its value before that search |
+
 ## 4. Use
 
-The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and holds each figure to the specification), ngspice 45, xschem, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
+The flow needs these tools, all on the project's machines: `signoff` (the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and holds each figure to the specification), ngspice 45, xschem, KLayout, OpenVAF, Verilator, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
 
 Two commands do all the set-up on a fresh machine (the Python packages of `requirements.txt`, the netlists from the xschem leaves, the core's GDS and its extraction):
 
@@ -141,6 +165,9 @@ make codesteps   # code steps 3 to 4 and 4 to 3 at ss_hot, outside CI; writes do
 make records RUN='...'   # tuning curves and band-select table from the model fitted in the last signoff run
 make sensitivity # prescaler input sensitivity from 3.5 to 7 GHz at tt, ss_hot and ff_cold, outside CI; writes doc/records/sensitivity.rst
 make plots RUN='...' RECORDS='...'   # the datasheet's plots in doc/img from the last signoff run and the records, each naming its run
+make cosim       # build/cal/lomvco_cal_cosim.so, the calibration search for d_cosim (Verilator through ngspice's vlnggen)
+make flow        # the calibration search through the stock OpenROAD flow into build/flow (calflow runs it afresh in CI)
+make calibration RUN='...'   # the search around the model at every corner from 4.7 to 5.8 GHz, on the last signoff run's fits; writes doc/records/calibration.rst
 ```
 
 ## 5. Repository
@@ -149,13 +176,15 @@ make plots RUN='...' RECORDS='...'   # the datasheet's plots in doc/img from the
 |---------------------|-----------------------------------------------------------------|
 | `xschem/`           | leaf schematics: pair, tail, filter, bank, fine, buffer, prescaler, CML divider, CML to CMOS converter, CMOS divider |
 | `spice/`            | core, VCO, inductor model, divider chain and whole circuit      |
-| `benches/`          | ngspice benches and their Python post scripts; `lib/` holds the bench surroundings: the VCO into the prescaler (`rig.spice`), into a lumped divider input for AC and noise (`rig_linear.spice`), and the whole circuit (`rig_clk.spice`) |
-| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, phase-noise terms, divider cycles and quadrature, model fit and check, records, code steps, netlist and deck edits) |
+| `benches/`          | ngspice benches and their Python post scripts; `cal/` the search's d_cosim wrapper and `calreset_tb.sv` its Icarus testbench; `lib/` holds the bench surroundings: the VCO into the prescaler (`rig.spice`), into a lumped divider input for AC and noise (`rig_linear.spice`), and the whole circuit (`rig_clk.spice`) |
+| `lomvco_meas/`      | measurement code (frequency, envelope, start-up, imbalance, band, tune port, phase-noise terms, divider cycles and quadrature, model fit and check, records, code steps, netlist and deck edits, calibration search margins, flow reports, testbench counts) |
 | `tests/`            | pytest tests of the measurement code; `cases/` holds their inputs, `faults/` the planted faults |
 | `signoff/`          | sign-off configuration, the locked limits and the pending list  |
 | `layout/`           | KLayout scripts: the core layout and its picture                |
 | `model/`            | Verilog-A frequency model                                       |
+| `rtl/`              | the calibration search in SystemVerilog                         |
+| `flow/`             | the search's OpenROAD flow script, configuration and constraints |
 | `records/`          | configuration of the code-step and sensitivity records, outside CI |
-| `scripts/`          | finger merge of the extraction, crossings table, model records, code-step and sensitivity records |
+| `scripts/`          | finger merge of the extraction, crossings table, model records, code-step, sensitivity and calibration records |
 | `crossings/`        | configuration of the crossings, outside CI                      |
 | `doc/`              | datasheet, design notes, design review table, crossings table, records (`records/`) and plots (`img/`, drawn by `plots.py`) |
