@@ -2,11 +2,10 @@
 #  flow.py  figures read from OpenROAD flow reports
 # ============================================================================
 
-import math
 import re
 from pathlib import Path
 
-from .checks import MeasurementError
+from .checks import MeasurementError, finite
 
 _ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
 _MARKER = re.compile(r"^\s*violation type:", re.M)
@@ -25,16 +24,6 @@ def read_report(path):
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     return path.read_text(errors="replace")
-
-
-def _number(name, text):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise MeasurementError(f"{name} is not a number: {text!r}") from error
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is {value}")
-    return value
 
 
 # ----------------------------------------------------------------------------
@@ -78,7 +67,7 @@ def worst_slacks(sta_log):
     for side, value in _WORST_SLACK.findall(sta_log):
         if side in found:
             raise MeasurementError(f"the timing log gives the worst {side} slack twice")
-        found[side] = _number(f"worst {side} slack", value)
+        found[side] = finite(f"worst {side} slack", value)
     for side in ("max", "min"):
         if side not in found:
             raise MeasurementError(f"the timing log gives no worst {side} slack")
@@ -87,7 +76,7 @@ def worst_slacks(sta_log):
 
 def worst_of(setup, hold):
     """The smaller of the setup and hold slack."""
-    return min(_number("setup slack", setup), _number("hold slack", hold))
+    return min(finite("setup slack", setup), finite("hold slack", hold))
 
 
 # ----------------------------------------------------------------------------
@@ -120,7 +109,7 @@ def cell_usage(report_log):
     areas = _DESIGN_AREA.findall(report_log)
     if not areas:
         raise MeasurementError("the final report gives no design area")
-    area = _number("design area", areas[-1])
+    area = finite("design area", areas[-1])
     if area <= 0:
         raise MeasurementError(f"the design area is {area:g} um2")
     return cells, area
