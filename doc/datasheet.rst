@@ -328,25 +328,25 @@ CI run. The margin is the distance from the worst figure to the limit.
      - 0
      - Icarus
      - 
-     - RTL, CI run of 372a5d0
+     - RTL in Icarus, CI run of 372a5d0
    * - cal_route
      - 0 routing violations
      - 0
      - routed layout
      - 
-     - flow, CI run of 372a5d0
+     - routed layout, CI run of 372a5d0
    * - cal_slack_slow
      - 0 ns or more, 1.08 V, 125 C, 5 % derate
      - 0.128 ns (setup)
      - slow library
      - 0.128 ns
-     - flow, CI run of 372a5d0
+     - routed layout, CI run of 372a5d0
    * - cal_slack_fast
      - 0 ns or more, 1.32 V, -40 C, 5 % derate
      - 0.163 ns (hold)
      - fast library
      - 0.163 ns
-     - flow, CI run of 372a5d0
+     - routed layout, CI run of 372a5d0
    * - phase_noise (stretch)
      - -110 dBc/Hz or less at 1 MHz, tt
      - -105.0 dBc/Hz, estimate, missed
@@ -472,13 +472,13 @@ from the CI run of 372a5d0.
      - 0 of 5
      - Icarus
      - 
-     - RTL, CI run of 372a5d0
+     - RTL in Icarus, CI run of 372a5d0
    * - cal_pick
      - 0 searches off the nearest band
      - 0 of 7
      - Icarus
      - 
-     - RTL, CI run of 372a5d0
+     - RTL in Icarus, CI run of 372a5d0
 
 The fine range misses 100 fF at two crossings outside the sign-off corners
 (82.1 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),

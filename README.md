@@ -54,10 +54,10 @@ The table below gives the worst figure of each row of the specification over the
 | chain          | 0 errors          | 0            | every corner | extracted core, whole circuit |
 | model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core |
 | cal_search     | 0 targets with under 50 MHz to spare | 0 (least spare 73.6 MHz) | every corner (ff_cold) | model, CI run of 372a5d0 |
-| cal_reset      | 0 unknown outputs | 0            | Icarus       | RTL, CI run of 372a5d0 |
-| cal_route      | 0 violations      | 0            | routed layout | flow, CI run of 372a5d0 |
-| cal_slack_slow | 0 ns or more      | 0.128 ns     | 1.08 V, 125 C, 5 % derate | flow, CI run of 372a5d0 |
-| cal_slack_fast | 0 ns or more      | 0.163 ns     | 1.32 V, -40 C, 5 % derate | flow, CI run of 372a5d0 |
+| cal_reset      | 0 unknown outputs | 0            | Icarus       | RTL in Icarus, CI run of 372a5d0 |
+| cal_route      | 0 violations      | 0            | routed layout | routed layout, CI run of 372a5d0 |
+| cal_slack_slow | 0 ns or more      | 0.128 ns     | 1.08 V, 125 C, 5 % derate | routed layout, CI run of 372a5d0 |
+| cal_slack_fast | 0 ns or more      | 0.163 ns     | 1.32 V, -40 C, 5 % derate | routed layout, CI run of 372a5d0 |
 | phase_noise    | -110 dBc/Hz (stretch) | -105.0 dBc/Hz, estimate, missed | tt, code 0, vtune 0.235 V | extracted core |
 | flicker_corner | 1 MHz (stretch)   | 862 kHz, estimate | tt, at the phase_noise point | extracted core |
 | core_area      | reported          | 30107 um2    | bounding box | layout         |
@@ -80,8 +80,8 @@ The project adds rows of its own, from the same run (the calibration rows from t
 | chain_clk_off  | 0.1 V or less      | 0.9 uV       | ss_hot  | whole circuit  |
 | quadrature     | -3 to 3 degrees    | -1.21 to 1.76 degrees | tt samples 17 and 9 | extracted core, prescaler |
 | total_power    | 10 mW (stretch)    | 12.3 mW, missed | tt   | whole circuit  |
-| cal_error      | 0 missed           | 0 of 5 error cases | Icarus | RTL, CI run of 372a5d0 |
-| cal_pick       | 0 missed           | 0 of 7 searches | Icarus  | RTL, CI run of 372a5d0 |
+| cal_error      | 0 missed           | 0 of 5 error cases | Icarus | RTL in Icarus, CI run of 372a5d0 |
+| cal_pick       | 0 missed           | 0 of 7 searches | Icarus  | RTL in Icarus, CI run of 372a5d0 |
 
 In the chain bench (same run) the buffer gives the prescaler 0.414 V differential peak or more (ss_cold), the prescaler's I swings 0.34 V or more single-ended and the second divider 0.35 V or more (ss_hot and ss_cold), clk_div's duty lies between 51.4 and 54.6 %, and the chain draws 2.46 to 3.80 mA on vdd_div (3.23 mA at tt). Kvco at the two tune ends (band, same run) runs from -597 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
 
