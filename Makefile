@@ -216,9 +216,12 @@ CORE_LEAVES  := $(patsubst %,build/netlist/%.spice,lomvco_pair lomvco_tail lomvc
 
 layout: build/gds/lomvco_core.gds
 
-build/gds/lomvco_core.gds: layout/lomvco_core.py
+# The kit's LU.b judges a whole N+ Activ shape, which passes when one end of it
+# is near a tie; ties.py holds every part of it to the 20 um.
+build/gds/lomvco_core.gds: layout/lomvco_core.py lomvco_meas/ties.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lomvco_core.py -rd gds=$@
+	$(PYTHON) -m lomvco_meas.ties $@ --cell lomvco_core || { rm -f $@; exit 1; }
 
 build/netlist/lomvco_core_lvs.spice: $(CORE_LEAVES) spice/lomvco_core.spice
 	cat $^ > $@

@@ -1005,13 +1005,18 @@ signoff/lomvco_core.toml`` in the CI run (SIGNOFF PASS: drc, lvs, pex, the
 row function on the extracted core and the planted layout fault). The
 inductor lands on p, n and ct at the top edge.
 
+Every part of N+ Activ outside NWell lies within 18.4 um of a substrate tie,
+against the 20 um of the kit's rule LU.b (``make layout``, which stops on a
+part beyond it). The kit's deck, which signoff runs, flags only an N+ Activ
+shape that lies wholly beyond the 20 um, so this reach is the project's own
+check.
+
 .. figure:: img/lomvco_core_layout.png
    :alt: layout of the lomvco core
    :width: 280px
 
    Layout of the core, drawn by ``layout/lomvco_core_png.py`` from the GDS
-   that ``make layout`` builds (layout script unchanged since commit
-   3969716): the pair at the top, the bank below it, the tail's switches and
+   that ``make layout`` builds: the pair at the top, the bank below it, the tail's switches and
    logic, the tail array and the 8 pF filter at the bottom.
 
 7. Divider chain

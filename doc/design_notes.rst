@@ -557,8 +557,8 @@ filter. The blocks are placed from the top edge down as in the table below.
      - Drawing
      - Reason
    * - pair
-     - two rows, A B over B A, with a dummy and a substrate tap at each end.
-       Drains rise to Metal3 rails, sources drop past the gate bar to a vss
+     - two rows, A B over B A, with a dummy and a substrate tap at each end
+       and a third tap on the axis between the two devices. Drains rise to Metal3 rails, sources drop past the gate bar to a vss
        rail under the row. The p rails are lifted to TopMetal2 under the p
        trunk only, the n rails under the n trunk, and p and n rails stand
        2 um apart
@@ -622,8 +622,8 @@ capacitors attach at the outer end of the landing edge.
      - n
    * - route to the pair
      - 0.05 ohm
-     - 0.325 ohm
-     - 0.322 ohm
+     - 0.321 ohm
+     - 0.318 ohm
    * - route to the bank
      - 0.05 ohm
      - 0.041 ohm
@@ -635,11 +635,11 @@ capacitors attach at the outer end of the landing edge.
    * - wiring on the node
      - 120 fF (100 fF beyond the schematic's 20 fF estimate)
      - 100.2 fF
-     - 101.7 fF
+     - 101.8 fF
    * - of which p to n
      - included above
-     - 13.7 fF
-     - 13.7 fF
+     - 13.9 fF
+     - 13.9 fF
 
 Each bank plate carries 27 to 38 fF of wiring, of which 12.6 fF couples it to
 the other plate of its unit, mostly inside the switch. The extraction gives
@@ -788,6 +788,16 @@ fix.
        row
      - folded rppd, two units a row, a denser channel and narrow gate
        rails: 29161 um2
+   * - the inner ends of the pair devices lay 22 um from the nearest
+       substrate tie against the 20 um of LU.b, found by a DRC run outside
+       the project; the kit's deck, as signoff runs it, passed
+     - the pair rows had taps only at their ends, beyond a dummy and a
+       20.7 um device, and the kit's LU.b flags only an N+ Activ shape that
+       lies wholly beyond 20 um of a tie
+     - a tap on the axis between the two devices of each row. ``make
+       layout`` now holds every part of N+ Activ outside NWell within
+       20 um of a tie (``lomvco_meas/ties.py``). The worst part is now
+       18.4 um from its tie, in the logic row
 
 5. Model
 ========

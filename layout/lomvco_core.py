@@ -548,12 +548,18 @@ def bias_resistors(drawing, core, plate_rails, bottom):
 
 
 def pair_row(name, left, right):
-    """Two pair devices (name, drain, gate) between dummies; every vss strip drops under the row."""
+    """Two pair devices (name, drain, gate) between dummies; every vss strip drops under the row.
+
+    A device is 20.7 um long, so the taps at the row's ends alone leave its
+    inner end 22 um from a tie (LU.b allows 20 um); the tap on the axis
+    between the two devices brings every part within 11 um of one.
+    """
     dummy = lambda label: Device(label, "nmos", drain="vss", gate="vss", source="vss", down=["vss"], **PAIR_DUMMY)
-    devices = [Device(device, "nmos", drain=drain, gate=gate, source="vss", down=["vss"], **PAIR)
-               for device, drain, gate in (left, right)]
-    return Row(name, [Tap("ptap1", "vss", down=True), dummy(f"{name}_dummy_left")] + devices
-               + [dummy(f"{name}_dummy_right"), Tap("ptap1", "vss", down=True)])
+    first, second = [Device(device, "nmos", drain=drain, gate=gate, source="vss", down=["vss"], **PAIR)
+                     for device, drain, gate in (left, right)]
+    return Row(name, [Tap("ptap1", "vss", down=True), dummy(f"{name}_dummy_left"), first,
+                      Tap("ptap1", "vss", down=True), second,
+                      dummy(f"{name}_dummy_right"), Tap("ptap1", "vss", down=True)])
 
 
 def build(drawing):
