@@ -194,22 +194,15 @@ them, so no higher rating is given.
 ==========
 
 Every figure in this datasheet comes from one run unless it names another:
-``.ci/run`` in a fresh clone of commit d70d45f, with an empty HOME, on
-2026-12-23 (the CI run), which ended SIGNOFF PASS on
-``signoff/lomvco_core.toml`` and SIGNOFF OPEN on ``signoff/lomvco.toml``
-because the calibration search was not built yet. Its folder
+``.ci/run`` in a fresh clone of commit fea8f44, with an empty HOME, on
+2026-12-25 (the CI run), which ended SIGNOFF PASS on both
+``signoff/lomvco.toml`` and ``signoff/lomvco_core.toml``. Its folder
 ``build/signoff/lomvco`` in that clone holds the waveforms and spectra that
 the plots are drawn from. In that run the core is the extracted layout
 (Magic's extraction with each device's fingers merged), and the fine
 capacitors, buffer, inductor and divider chain are schematic. The sign-off
 tool labels such rows "met on the schematic", since those cells have no
 layout. Figures of the model are marked as such.
-
-The calibration search was added in commit 372a5d0. ``.ci/run`` in a fresh
-clone of that commit, with an empty HOME, on 2026-12-24 (the CI run of
-372a5d0) ended SIGNOFF PASS on both configurations. It gave the same worst
-figure as the CI run for every row that both runs hold, and the figures of
-the calibration search in this datasheet come from it (section 8).
 
 2.1 Rows of the specification
 -----------------------------
@@ -235,9 +228,9 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - band_high
      - 5.6 GHz or more
-     - 5.897 GHz
+     - 5.896 GHz
      - ss_hot
-     - 297 MHz
+     - 296 MHz
      - extracted core
    * - band_overlap
      - 30 MHz or more
@@ -277,9 +270,9 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - imbalance
      - 3 % or less
-     - 1.39 %
+     - 1.43 %
      - tt, sample 30 of 30
-     - 1.61 %
+     - 1.57 %
      - extracted core
    * - power
      - 10 mW or less, tt, on vdd
@@ -303,13 +296,13 @@ CI run. The margin is the distance from the worst figure to the limit.
      - no error, tt
      - 0
      - tt
-     - 
+     -
      - extracted core, whole circuit
    * - chain
      - no error
      - 0
      - every corner
-     - 
+     -
      - extracted core, whole circuit
    * - model
      - 1 % or less
@@ -319,34 +312,34 @@ CI run. The margin is the distance from the worst figure to the limit.
      - model against extracted core
    * - cal_search
      - 0 targets held with less than 50 MHz to spare
-     - 0 (73.6 MHz least spare)
+     - 0 (74.0 MHz least spare)
      - every corner (least spare at ff_cold)
-     - 23.6 MHz
-     - model, CI run of 372a5d0
+     - 24.0 MHz
+     - model
    * - cal_reset
      - 0 outputs unknown after reset
      - 0
      - Icarus
-     - 
-     - RTL in Icarus, CI run of 372a5d0
+     -
+     - RTL in Icarus
    * - cal_route
      - 0 routing violations
      - 0
      - routed layout
-     - 
-     - routed layout, CI run of 372a5d0
+     -
+     - routed layout
    * - cal_slack_slow
      - 0 ns or more, 1.08 V, 125 C, 5 % derate
      - 0.128 ns (setup)
      - slow library
      - 0.128 ns
-     - routed layout, CI run of 372a5d0
+     - routed layout
    * - cal_slack_fast
      - 0 ns or more, 1.32 V, -40 C, 5 % derate
      - 0.163 ns (hold)
      - fast library
      - 0.163 ns
-     - routed layout, CI run of 372a5d0
+     - routed layout
    * - phase_noise (stretch)
      - -110 dBc/Hz or less at 1 MHz, tt
      - -105.0 dBc/Hz, estimate, missed
@@ -355,15 +348,15 @@ CI run. The margin is the distance from the worst figure to the limit.
      - extracted core
    * - flicker_corner (stretch)
      - 1 MHz or less, tt
-     - 862 kHz, estimate
+     - 861 kHz, estimate
      - tt, at the phase_noise point
-     - 138 kHz
+     - 139 kHz
      - extracted core
    * - core_area (stretch)
      - reported
      - 30107 um2
      - bounding box
-     - 
+     -
      - layout
 
 The gm_margin row is judged at ss_cold and ss_hot only, and power, chain_tt
@@ -382,8 +375,7 @@ The project adds rows of its own for device stress, the start phase, the
 start-up kick without a reference, the settling of the band runs, the tune
 port, the chain with en low, the quadrature of I and Q under mismatch, the
 power of the VCO and chain together, and the calibration search's error cases
-and picks in Icarus. They are given below from the CI run, and the last two
-from the CI run of 372a5d0.
+and picks in Icarus. They are given below from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -415,9 +407,9 @@ from the CI run of 372a5d0.
      - extracted core
    * - gate_offset
      - 4 mV or less
-     - 0.36 mV
+     - 0.39 mV
      - tt
-     - 3.64 mV
+     - 3.61 mV
      - extracted core
    * - fine_range
      - 100 fF or more
@@ -457,7 +449,7 @@ from the CI run of 372a5d0.
      - whole circuit
    * - quadrature
      - -3 to 3 degrees
-     - -1.21 to 1.76 degrees
+     - -1.22 to 1.76 degrees
      - tt, samples 17 and 9 of 30
      - 1.24 degrees
      - extracted core, prescaler
@@ -471,14 +463,14 @@ from the CI run of 372a5d0.
      - 0 error cases missed
      - 0 of 5
      - Icarus
-     - 
-     - RTL in Icarus, CI run of 372a5d0
+     -
+     - RTL in Icarus
    * - cal_pick
      - 0 searches off the nearest band
      - 0 of 7
      - Icarus
-     - 
-     - RTL in Icarus, CI run of 372a5d0
+     -
+     - RTL in Icarus
 
 The fine range misses 100 fF at two crossings outside the sign-off corners
 (82.1 fF at ff_hot_lv and 98.7 fF at ss_hot_bcs, from ``make crossings``),
@@ -512,18 +504,18 @@ frequency falls as vtune rises.
      - -562
    * - 1
      - -551
-     - -665
-     - -539
+     - -664
+     - -538
      - -522
    * - 2
-     - -511
-     - -613
+     - -510
+     - -612
      - -497
      - -487
    * - 3
      - -475
-     - -568
-     - -461
+     - -567
+     - -460
      - -456
    * - 4
      - -418
@@ -537,7 +529,7 @@ frequency falls as vtune rises.
      - -384
    * - 6
      - -370
-     - -428
+     - -427
      - -352
      - -363
    * - 7
@@ -614,8 +606,8 @@ current injected into ct at 2 f0 + 300 MHz, both sidebands counted.
 
    * - Term at 1 MHz
      - Code 0, 0.235 V
-     - Code 4, 0.235 V
-     - Code 7, 0.295 V
+     - Code 4, 0.227 V
+     - Code 7, 0.286 V
    * - core white floor (Leeson)
      - -114.4 dBc/Hz
      - -115.9 dBc/Hz
@@ -626,32 +618,32 @@ current injected into ct at 2 f0 + 300 MHz, both sidebands counted.
      - -115.1 dBc/Hz
    * - tail flicker by pushing
      - -108.4 dBc/Hz
-     - -108.7 dBc/Hz
-     - -109.6 dBc/Hz
+     - -108.6 dBc/Hz
+     - -109.5 dBc/Hz
    * - tail white by pushing
      - -116.6 dBc/Hz
-     - -116.9 dBc/Hz
-     - -117.8 dBc/Hz
+     - -116.8 dBc/Hz
+     - -117.6 dBc/Hz
    * - tail white folded from 2 f0
-     - -133.8 dBc/Hz
+     - -133.9 dBc/Hz
      - -134.4 dBc/Hz
-     - -136.3 dBc/Hz
+     - -136.2 dBc/Hz
    * - sum
      - -105.0 dBc/Hz
-     - -106.5 dBc/Hz
-     - -107.5 dBc/Hz
+     - -106.4 dBc/Hz
+     - -107.4 dBc/Hz
    * - 1/f-cubed corner
-     - 862 kHz
-     - 1.46 MHz
-     - 1.58 MHz
+     - 861 kHz
+     - 1.49 MHz
+     - 1.63 MHz
    * - Kvco, settled
      - -1216 MHz/V
      - -782 MHz/V
-     - -645 MHz/V
+     - -643 MHz/V
    * - pushing by tail current
-     - -23.7 MHz/mA
-     - -17.3 MHz/mA
-     - -15.6 MHz/mA
+     - -23.6 MHz/mA
+     - -17.5 MHz/mA
+     - -15.9 MHz/mA
 
 The worst point, code 0 at vtune 0.235 V, gives -105.0 dBc/Hz and misses the
 stretch row's -110 dBc/Hz. The steepest points lie at the bottom of the tune
@@ -697,7 +689,7 @@ sign. The table gives the CI run's figures at each corner (extracted core).
    * - tt
      - 5.34
      - 5.35
-     - 0.020
+     - 0.019
      - 1.000
    * - ss_cold
      - 7.54
@@ -799,17 +791,19 @@ The full tuning curves and the band-select table are records too long for CI,
 so they come from the Verilog-A model.
 
 ``make records`` sweeps the compiled model with the parameters of the CI
-run of commit c94c8f9 (section 4.4) and writes ``build/records/model/tuning.csv``
+run (section 4.4) and writes ``build/records/model/tuning.csv``
 (every code from 0.2 to 1.0 V at each corner, with Kvco along the curve; a
 data file, not committed) and
 ``doc/records/band_select.rst`` (the code and vtune for each 50 MHz from 4.8
 to 5.6 GHz at each corner). These are model figures. Kvco along the curve is
-steepest near 0.35 to 0.4 V at code 0 (-1248 MHz/V at tt, -1329 MHz/V at
-ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7. The model's
-Kvco is 11 to 16 % steeper than the transistors' near the steepest point and
-5 to 13 % flatter at 0.6 V, code 4, because one tanh step does not follow the
-C-V of the swing-averaged fine capacitors, so a loop design should take Kvco
-from the transistor figures of section 3.1 and 3.3.
+steepest near 0.35 to 0.4 V at code 0 (-1248 MHz/V at tt, -1330 MHz/V at
+ss_cold) and flattens to -10 to -38 MHz/V at 1.0 V at code 7. At tt the
+model's steepest Kvco at codes 0, 4 and 7 (-1248, -854 and -677 MHz/V, at
+0.35 V) is 3 to 9 % steeper than the settled transistor figures of section
+3.3, and at 0.6 V, code 4, it is 5 to 13 % flatter than the tuneport
+figures of section 3.2 over the corners, because one tanh step does not
+follow the C-V of the swing-averaged fine capacitors. A loop design should
+therefore take Kvco from the transistor figures of sections 3.1 to 3.3.
 
 .. figure:: img/tuning.png
    :alt: frequency against vtune for the eight codes
@@ -831,28 +825,28 @@ to 0.2 V.
      - ss_hot
      - ff_cold
    * - 0
-     - 5.436 to 5.913
-     - 5.395 to 5.976
+     - 5.435 to 5.913
+     - 5.394 to 5.974
      - 5.428 to 5.896
-     - 5.452 to 5.901
+     - 5.451 to 5.901
    * - 1
      - 5.261 to 5.702
-     - 5.206 to 5.738
-     - 5.236 to 5.666
+     - 5.205 to 5.737
+     - 5.235 to 5.666
      - 5.295 to 5.712
    * - 2
      - 5.103 to 5.512
-     - 5.037 to 5.527
+     - 5.036 to 5.526
      - 5.063 to 5.460
-     - 5.152 to 5.542
+     - 5.152 to 5.541
    * - 3
-     - 4.962 to 5.343
-     - 4.886 to 5.340
+     - 4.962 to 5.342
+     - 4.885 to 5.339
      - 4.909 to 5.277
      - 5.024 to 5.389
    * - 4
      - 4.825 to 5.160
-     - 4.736 to 5.126
+     - 4.736 to 5.125
      - 4.761 to 5.082
      - 4.898 to 5.224
    * - 5
@@ -862,12 +856,12 @@ to 0.2 V.
      - 4.794 to 5.101
    * - 6
      - 4.607 to 4.903
-     - 4.505 to 4.848
+     - 4.505 to 4.847
      - 4.527 to 4.808
-     - 4.697 to 4.988
+     - 4.697 to 4.987
    * - 7
      - 4.510 to 4.790
-     - 4.403 to 4.726
+     - 4.403 to 4.725
      - 4.423 to 4.688
      - 4.607 to 4.883
 
@@ -881,8 +875,8 @@ extracted core within 1 % in frequency at every corner.
 The model bench fits the five parameters at each corner to 11 settled
 transients of the whole VCO on the extracted core and checks the compiled
 model against 6 more at other codes and tune voltages. The table gives its
-figures from the CI run of commit c94c8f9 (``.ci/run`` in a fresh clone,
-SIGNOFF PASS), in fF and V, with the worst check error against the row's 1 %.
+figures from the CI run, in fF and V, with the worst check error against the
+row's 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -898,34 +892,34 @@ SIGNOFF PASS), in fF and V, with the worst check error against the row's 1 %.
      - worst point
    * - tt
      - 645.1
-     - 46.04
-     - 71.20
+     - 46.05
+     - 71.21
      - 0.368
      - 0.255
      - 0.175 %
      - code 1, 0.3 V
    * - ss_cold
      - 646.8
-     - 51.48
-     - 83.08
+     - 51.49
+     - 83.09
      - 0.422
      - 0.279
      - 0.398 %
      - code 3, 0.2 V
    * - ss_hot
      - 645.7
-     - 51.57
-     - 73.08
+     - 51.58
+     - 73.11
      - 0.364
      - 0.276
      - 0.231 %
      - code 3, 0.2 V
    * - ff_cold
-     - 645.8
+     - 645.9
      - 40.57
-     - 65.60
+     - 65.59
      - 0.358
-     - 0.229
+     - 0.228
      - 0.235 %
      - code 1, 0.3 V
 
@@ -959,8 +953,8 @@ gives what changed and why. The 16 nm figures are those of that section.
    * - inductor Q
      - 1.2 nH, Q = 18 at 5 GHz
      - 1.2 nH, Q = 10 at 5 GHz (two 0.375 nH halves with k = 0.6 and
-       1.885 ohm each); loaded tank Q 8.7 and Rp 327 ohm at tt, code 4
-       (phasenoise, CI run)
+       1.885 ohm each); loaded tank Q 9.1 and Rp 373 ohm at tt, code 4,
+       vtune 0.227 V (phasenoise, CI run)
      - the specification's inductor model. The lower Rp needs more gm for a
        start margin of 2.5 at slow process and 1.08 V
    * - pair and tail current
@@ -980,7 +974,7 @@ gives what changed and why. The 16 nm figures are those of that section.
        10, a PMOS in accumulation has its well loss unmodelled, and the
        svaricap reaches its low state only with the well above vss (design
        notes, section 1.3). The coupling keeps the bias off the tank's common
-       mode. The fine range is 104.1 fF or more at the sign-off corners
+       mode. The fine range is 104.2 fF or more at the sign-off corners
    * - tail filter
      - 2 pF at the tail, a low-impedance path at 5 GHz, about 6 dB less tail
        noise
@@ -1120,7 +1114,7 @@ below; swings are single-ended peak to peak and the least of the two codes.
      - 0.513
    * - quadrature error, worse code (degrees)
      - 0.10
-     - 0.11
+     - 0.12
      - 0.10
      - 0.06
    * - clk_div duty (%)
@@ -1135,7 +1129,7 @@ below; swings are single-ended peak to peak and the least of the two codes.
      - 3.80
 
 Under mismatch (30 samples at tt, code 4, vtune 0.6 V, imbalance bench with
-the prescaler as the buffer's load) Q lags I by 90 degrees within -1.21 to
+the prescaler as the buffer's load) Q lags I by 90 degrees within -1.22 to
 1.76 degrees (row quadrature). With en low the chain draws 0.008 to 3.09 uA
 on vdd_div over the four corners and clk_div stays within 0.9 uV of vss (rows
 chain_off and chain_clk_off, power bench). The prescaler swings above the
@@ -1197,7 +1191,7 @@ total_power).
      - 2.87
      - 4.98
    * - both (mW)
-     - 12.32
+     - 12.33
      - 9.29
      - 9.77
      - 15.33
@@ -1325,8 +1319,8 @@ over 16, clk_ref runs at 100 MHz with 100 ps edges, and vtune is held at
 tune end of the model, and a search that ends in error or never raises done
 counts too. The shortfall is the largest difference between the spare of
 the band with the most spare and that of the picked band (design review,
-finding D1); it gates nothing. The figures of the CI run of 372a5d0 are
-given below. They are model figures.
+finding D1); it gates nothing. The figures of the CI run are given below.
+They are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -1339,23 +1333,23 @@ given below. They are model figures.
      - Longest search (us)
    * - tt
      - 0
-     - 94.9
-     - 12.1
+     - 95.2
+     - 10.9
      - 11.67
    * - ss_cold
      - 0
-     - 86.2
-     - 82.8
+     - 85.8
+     - 84.0
      - 11.67
    * - ss_hot
      - 0
-     - 81.5
+     - 81.1
      - 0.0
      - 11.67
    * - ff_cold
      - 0
-     - 73.6
-     - 40.8
+     - 74.0
+     - 39.5
      - 11.67
 
 A search of three windows takes 8.76 us and one of four 11.67 us. The
@@ -1384,7 +1378,7 @@ clk_ref at 6.4 ns and clk_div at 2.5 ns (400 MHz, above the 388 MHz of
 one clk_ref period, and only the path into the first flop of each
 synchronizer is false. The routed layout is read in OpenSTA one library at a
 time with the flow's extracted parasitics and a derate of 5 % early and late.
-The figures of the CI run of 372a5d0 are given below.
+The figures of the CI run are given below.
 
 .. list-table::
    :header-rows: 1

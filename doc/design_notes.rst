@@ -501,8 +501,8 @@ The phasenoise bench prints its estimate by term, each an estimate:
   settled transient;
 - tune_dbc, the gate resistors' FM term: the noise that the devices of the
   fine cell (chiefly its two gate resistors) put on the mean of the two fine
-  gates (a noiseless controlled source), from ``.noise``, times Kvco measured at
-  the two settled transients of vtune 0.575 and 0.625 V. The noise of the
+  gates (a noiseless controlled source), from ``.noise``, times Kvco measured
+  from two settled transients 25 mV either side of the read point. The noise of the
   bench's own 50 ohm vtune source is left out and printed as source_dbc;
 - tail_flicker_dbc and tail_white_dbc: the tail's noise current into ct at
   1 MHz from ``.noise`` (an AC current input at ct, with the tail's devices
@@ -518,8 +518,9 @@ code 4 (2.46 MHz/mA over 0.19 mA of tail current), against drifts of about 45 pp
 runs share since they start alike. At code 0 it came out as -0.23 MHz/mA
 with the bank's padding in place and +3.37 MHz/mA without it, so there it is
 near zero and its sign is not known. The tail term is therefore known to
-several dB only; in the CI run it lies more than 10 dB under the sum at codes
-4 and 0. The code 0 corner of -0.23 MHz/mA fell near 300 Hz, below the first
+several dB only at 0.6 V. At the steepest points, where the bench now reads,
+the pushing is -16 to -24 MHz/mA and the tail's flicker is the largest term
+at every code in the CI run of fea8f44 (datasheet, section 3.3). The code 0 corner of -0.23 MHz/mA fell near 300 Hz, below the first
 noise sweep's 1 kHz, which made the corner search fail; the gate and tap
 noise runs now start at 1 Hz.
 
@@ -535,9 +536,10 @@ constants at the top of the script, so a change of a unit is one line. The pictu
 inductor stays outside and lands on p, n and ct at the top edge.
 
 The figures of sections 4.1 and 4.2 come from ``signoff run
-signoff/lomvco_core.toml`` in the clean-clone CI run that the README names
-(SIGNOFF PASS), for the layout with the 160 um pair and no padding, with
-the route resistances printed by ``make layout`` in the same run. The wiring
+signoff/lomvco_core.toml`` in the CI run of fea8f44 that the README names
+(SIGNOFF PASS), for the layout with the 160 um pair, no padding and a tap on
+the axis of each pair row, with the route resistances printed by ``make
+layout`` in the same run. The wiring
 of each node was summed from the merged extraction that run simulated
 (``build/extracted/lomvco_core_merged.spice``, whose wiring capacitors are
 Magic's). Section 4.3 records earlier layouts.
@@ -643,10 +645,9 @@ capacitors attach at the outer end of the landing edge.
 
 Each bank plate carries 27 to 38 fF of wiring, of which 12.6 fF couples it to
 the other plate of its unit, mostly inside the switch. The extraction gives
-1843 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
-29161 um2 (lomvco_core.area_um2, budget 30000 um2); the wider pair fits the
-rows that the 140 um pair left. The function row on the extracted core gave
-the figures below.
+1937 fF of wiring over all nets (lomvco_core.wiring_fF) and a core area of
+30107 um2 (lomvco_core.area_um2, budget 30000 um2). The function row on
+the extracted core gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -657,20 +658,20 @@ the figures below.
      - amp_in_v
      - f_ghz
    * - tt
-     - 0.515 V
+     - 0.483 V
      - 0.995 V
      - 4.912
    * - ss_cold
-     - 0.475 V
+     - 0.441 V
      - 1.009 V
      - 4.903
    * - ss_hot
-     - 0.472 V
+     - 0.441 V
      - 0.942 V
      - 4.851
    * - ff_cold
-     - 0.541 V
-     - 1.025 V
+     - 0.508 V
+     - 1.024 V
      - 4.962
 
 The route to the pair misses its budget. The far device of each rail sits
@@ -789,8 +790,8 @@ fix.
      - folded rppd, two units a row, a denser channel and narrow gate
        rails: 29161 um2
    * - the inner ends of the pair devices lay 22 um from the nearest
-       substrate tie against the 20 um of LU.b, found by a DRC run outside
-       the project; the kit's deck, as signoff runs it, passed
+       substrate tie against the 20 um of LU.b, though the kit's deck, as
+       signoff runs it, passed
      - the pair rows had taps only at their ends, beyond a dummy and a
        20.7 um device, and the kit's LU.b flags only an N+ Activ shape that
        lies wholly beyond 20 um of a tie
@@ -1029,9 +1030,9 @@ the nearer one is known without a fourth window. Only when every count falls
 below the target is code 0 still unmeasured, and a fourth window reads it.
 The most-margin pick at a fixed voltage was not taken, because no voltage
 from 0.38 to 0.48 V serves every corner (design review, finding D1). The
-nearest pick keeps 73.6 MHz or more of spare over the targets of the row at
-every corner in the CI run of 372a5d0 (least at ff_cold), against the row's
-50 MHz, and falls short of the band with the most spare by up to 82.8 MHz
+nearest pick keeps 74.0 MHz or more of spare over the targets of the row at
+every corner in the CI run of fea8f44 (least at ff_cold), against the row's
+50 MHz, and falls short of the band with the most spare by up to 84.0 MHz
 (ss_cold).
 
 On error the code goes back to the one that was set before the search, and
@@ -1057,7 +1058,7 @@ expects. Both clocks are timed on the flow's one nominal extraction
 (``6_final.spef``) at the slow and fast libraries. The flow repairs with
 setup and hold margins of 0.3 and 0.15 ns, which left 0.128 ns of setup
 slack at the slow library and 0.163 ns of hold slack at the fast one in the
-CI run of 372a5d0. With 0.1 ns for each, a scratch run of the flow left 0.102
+CI run of fea8f44. With 0.1 ns for each, a scratch run of the flow left 0.102
 and 0.100 ns. The tightest path is the carry chain of the 12-bit
 counter at 2.5 ns, at the slow library.
 

@@ -34,74 +34,74 @@ The core is the pair, tail, filter and bank (`spice/lomvco_core.spice`), drawn a
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit d70d45f, with an empty HOME, on 2026-12-23 (the CI run of d70d45f; verdict SIGNOFF OPEN, with only the calibration search's five rows open), except the calibration rows, which come from the same run in a fresh clone of commit 372a5d0 on 2026-12-24 (the CI run of 372a5d0; verdict SIGNOFF PASS on both configurations). That run gave the same worst figure as the CI run of d70d45f for every row that both hold. The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
+The table below gives the worst figure of each row of the specification over the corners that the row names (tt, ss_cold, ss_hot, ff_cold; 30 mismatch samples at tt for imbalance). Every figure comes from the run `signoff run signoff/lomvco.toml` made by `.ci/run` in a fresh clone of commit fea8f44, with an empty HOME, on 2026-12-25 (the CI run of fea8f44; verdict SIGNOFF PASS on both configurations). The model row compares the Verilog-A model, fitted in the same run, with the extracted core. In that run the core is the extracted layout (Magic's extraction with each device's fingers merged, `make extracted`), and the fine capacitors, buffer, inductor and divider chain are schematic; signoff labels such rows "met on the schematic", since those cells have no layout. The Source column says so as "extracted core". The chain rows run the whole circuit, lomvco_clk, on transistors.
 
 | Row            | Limit             | Worst        | Corner       | Source         |
 |----------------|-------------------|--------------|--------------|----------------|
 | band_low       | 4.8 GHz or less   | 4.607 GHz    | ff_cold      | extracted core |
-| band_high      | 5.6 GHz or more   | 5.897 GHz    | ss_hot       | extracted core |
+| band_high      | 5.6 GHz or more   | 5.896 GHz    | ss_hot       | extracted core |
 | band_overlap   | 30 MHz or more    | 161 MHz      | ss_hot       | extracted core |
 | startup        | 100 ns or less    | 8.2 ns       | ss_hot       | extracted core |
 | settle         | 2 % or less       | 0.028 %      | ss_hot       | extracted core |
 | amplitude      | 0.4 to 1.3 V      | 0.806 to 1.068 V | ss_hot, ff_cold | extracted core |
 | gm_margin      | 2.5 or more       | 2.74         | ss_hot       | extracted core |
 | tail_filter    | 6 dB or more      | 7.8 dB       | ff_cold      | extracted core |
-| imbalance      | 3 % or less       | 1.39 %       | tt sample 30 | extracted core |
+| imbalance      | 3 % or less       | 1.43 %       | tt sample 30 | extracted core |
 | power          | 10 mW or less, on vdd | 8.49 mW  | tt           | extracted core |
 | function_tt    | 0.3 V or more     | 0.483 V      | tt           | extracted core |
 | function       | 0.3 V or more     | 0.441 V      | ss_hot       | extracted core |
 | chain_tt       | 0 errors, tt      | 0            | tt           | extracted core, whole circuit |
 | chain          | 0 errors          | 0            | every corner | extracted core, whole circuit |
 | model          | 1 % or less       | 0.398 %      | ss_cold      | model against extracted core |
-| cal_search     | 0 targets with under 50 MHz to spare | 0 (least spare 73.6 MHz) | every corner (ff_cold) | model, CI run of 372a5d0 |
-| cal_reset      | 0 unknown outputs | 0            | Icarus       | RTL in Icarus, CI run of 372a5d0 |
-| cal_route      | 0 violations      | 0            | routed layout | routed layout, CI run of 372a5d0 |
-| cal_slack_slow | 0 ns or more      | 0.128 ns     | 1.08 V, 125 C, 5 % derate | routed layout, CI run of 372a5d0 |
-| cal_slack_fast | 0 ns or more      | 0.163 ns     | 1.32 V, -40 C, 5 % derate | routed layout, CI run of 372a5d0 |
+| cal_search     | 0 targets with under 50 MHz to spare | 0 (least spare 74.0 MHz) | every corner (ff_cold) | model |
+| cal_reset      | 0 unknown outputs | 0            | Icarus       | RTL in Icarus |
+| cal_route      | 0 violations      | 0            | routed layout | routed layout |
+| cal_slack_slow | 0 ns or more      | 0.128 ns     | 1.08 V, 125 C, 5 % derate | routed layout |
+| cal_slack_fast | 0 ns or more      | 0.163 ns     | 1.32 V, -40 C, 5 % derate | routed layout |
 | phase_noise    | -110 dBc/Hz (stretch) | -105.0 dBc/Hz, estimate, missed | tt, code 0, vtune 0.235 V | extracted core |
-| flicker_corner | 1 MHz (stretch)   | 862 kHz, estimate | tt, at the phase_noise point | extracted core |
+| flicker_corner | 1 MHz (stretch)   | 861 kHz, estimate | tt, at the phase_noise point | extracted core |
 | core_area      | reported          | 30107 um2    | bounding box | layout         |
 
 The power row is the specification's, written for the VCO, and is judged on vdd alone. The chain draws 3.84 mW more on vdd_div at tt (power, same run), 12.3 mW in all, which misses the project's own 10 mW aim for both together (stretch row total_power, listed in `signoff/pending`).
 
-The project adds rows of its own, from the same run (the calibration rows from the CI run of 372a5d0). The tune port's rows hold the budgets of the gate bias (design review, finding C1), gate_offset holds the settling of every band run (finding C2), open_reference holds the start-up kick with ibias open (finding H1), the chain's rows hold its behaviour with en low and the quadrature of I and Q, and cal_error and cal_pick hold the calibration search's error cases (findings D2 and D3) and its picks in an Icarus testbench around a behavioural clk_div.
+The project adds rows of its own, from the same run. The tune port's rows hold the budgets of the gate bias (design review, finding C1), gate_offset holds the settling of every band run (finding C2), open_reference holds the start-up kick with ibias open (finding H1), the chain's rows hold its behaviour with en low and the quadrature of I and Q, and cal_error and cal_pick hold the calibration search's error cases (findings D2 and D3) and its picks in an Icarus testbench around a behavioural clk_div.
 
 | Row            | Limit              | Worst        | Corner  | Source         |
 |----------------|--------------------|--------------|---------|----------------|
 | device_stress  | 1.5 V or less      | 1.33 V       | ff_cold | extracted core |
 | start_phase    | 0.9 or more        | 0.9995       | ff_cold | extracted core |
 | open_reference | 0.2 mA or less peak to peak | 0.035 mA | ss_hot | extracted core |
-| gate_offset    | 4 mV or less       | 0.36 mV      | tt      | extracted core |
+| gate_offset    | 4 mV or less       | 0.39 mV      | tt      | extracted core |
 | fine_range     | 100 fF or more     | 104.2 fF     | ff_cold | extracted core |
 | tune_tau       | 16 ns or less      | 5.2 ns       | ss_hot  | extracted core |
 | tune_load      | 0.15 mS or less    | 0.134 mS     | ss_cold | extracted core |
 | tune_fm        | -116 dBc/Hz or less, tt | -118.8 dBc/Hz, estimate | tt | extracted core |
 | chain_off      | 10 uA or less      | 3.09 uA      | ss_hot  | whole circuit  |
 | chain_clk_off  | 0.1 V or less      | 0.9 uV       | ss_hot  | whole circuit  |
-| quadrature     | -3 to 3 degrees    | -1.21 to 1.76 degrees | tt samples 17 and 9 | extracted core, prescaler |
+| quadrature     | -3 to 3 degrees    | -1.22 to 1.76 degrees | tt samples 17 and 9 | extracted core, prescaler |
 | total_power    | 10 mW (stretch)    | 12.3 mW, missed | tt   | whole circuit  |
-| cal_error      | 0 missed           | 0 of 5 error cases | Icarus | RTL in Icarus, CI run of 372a5d0 |
-| cal_pick       | 0 missed           | 0 of 7 searches | Icarus  | RTL in Icarus, CI run of 372a5d0 |
+| cal_error      | 0 missed           | 0 of 5 error cases | Icarus | RTL in Icarus |
+| cal_pick       | 0 missed           | 0 of 7 searches | Icarus  | RTL in Icarus |
 
 In the chain bench (same run) the buffer gives the prescaler 0.414 V differential peak or more (ss_cold), the prescaler's I swings 0.34 V or more single-ended and the second divider 0.35 V or more (ss_hot and ss_cold), clk_div's duty lies between 51.4 and 54.6 %, and the chain draws 2.46 to 3.80 mA on vdd_div (3.23 mA at tt). Kvco at the two tune ends (band, same run) runs from -597 MHz/V at code 0 to -350 MHz/V at code 7 at tt; band prints it at every code and corner. With vtune held at vdd the fine gates peak at 1.63 V at ff_cold (gate_peak_vdd_v), above the 1.5 V of device_stress, which holds over the 0.2 to 1.0 V tune range.
 
 The phase-noise estimate is a sum of terms, each an estimate from `.noise` and settled transients (phasenoise at tt, same run; design notes, section 3). It is read where Kvco is steepest at codes 0, 4 and 7, found by a vtune ramp read against the fine gates' mean, and the worst of the three sums is the row's figure. The tail's white noise near twice the carrier, folded down through the center tap's second-harmonic sensitivity, is counted as its own term.
 
-| Term at 1 MHz                  | Code 0, 0.235 V | Code 4, 0.235 V | Code 7, 0.295 V |
+| Term at 1 MHz                  | Code 0, 0.235 V | Code 4, 0.227 V | Code 7, 0.286 V |
 |--------------------------------|-----------------|-----------------|-----------------|
 | core white floor (Leeson)      | -114.4 dBc/Hz   | -115.9 dBc/Hz   | -116.7 dBc/Hz   |
 | tune resistors' FM             | -109.6 dBc/Hz   | -113.4 dBc/Hz   | -115.1 dBc/Hz   |
-| tail flicker by pushing        | -108.4 dBc/Hz   | -108.7 dBc/Hz   | -109.6 dBc/Hz   |
-| tail white by pushing          | -116.6 dBc/Hz   | -116.9 dBc/Hz   | -117.8 dBc/Hz   |
-| tail white folded from 2 f0    | -133.8 dBc/Hz   | -134.4 dBc/Hz   | -136.3 dBc/Hz   |
-| sum                            | -105.0 dBc/Hz   | -106.5 dBc/Hz   | -107.5 dBc/Hz   |
-| 1/f-cubed corner               | 862 kHz         | 1.46 MHz        | 1.58 MHz        |
-| Kvco, settled                  | -1216 MHz/V     | -782 MHz/V      | -645 MHz/V      |
-| pushing by tail current        | -23.7 MHz/mA    | -17.3 MHz/mA    | -15.6 MHz/mA    |
+| tail flicker by pushing        | -108.4 dBc/Hz   | -108.6 dBc/Hz   | -109.5 dBc/Hz   |
+| tail white by pushing          | -116.6 dBc/Hz   | -116.8 dBc/Hz   | -117.6 dBc/Hz   |
+| tail white folded from 2 f0    | -133.9 dBc/Hz   | -134.4 dBc/Hz   | -136.2 dBc/Hz   |
+| sum                            | -105.0 dBc/Hz   | -106.4 dBc/Hz   | -107.4 dBc/Hz   |
+| 1/f-cubed corner               | 861 kHz         | 1.49 MHz        | 1.63 MHz        |
+| Kvco, settled                  | -1216 MHz/V     | -782 MHz/V      | -643 MHz/V      |
+| pushing by tail current        | -23.6 MHz/mA    | -17.5 MHz/mA    | -15.9 MHz/mA    |
 
 The worst point misses the stretch row's -110 dBc/Hz, and stands in `signoff/pending`. At the steepest point the pushing is about ten times that at 0.6 V (-2.5 MHz/mA at code 4), so the tail's flicker leads the sum with the tune resistors' FM; the flatter tune curve of the plan's next step is the design's answer. The noise of the bench's own 50 ohm vtune source (-122.1 dBc/Hz at code 0) is left out of the sum.
 
-The calibration search runs inside the model bench, after each corner's fit, as a Verilator model in ngspice through d_cosim around the Verilog-A model with the parameters just fitted (clk_div from the model's frequency over 16, clk_ref at 100 MHz, vtune held at 0.42 V). Over targets every 20 MHz from 4.8 to 5.6 GHz the picked band keeps at least 94.9, 86.2, 81.5 and 73.6 MHz to spare at tt, ss_cold, ss_hot and ff_cold, and falls short of the band with the most spare by 12.1, 82.8, 0 and 40.8 MHz (printed, ungated; design review, finding D1). A search takes 8.76 us, or 11.67 us when it needs a fourth window. `make calibration` records the search every 10 MHz from 4.7 to 5.8 GHz at every corner on the same run's parameters (`doc/records/calibration.rst`). Routed by the stock flow, the search holds 1236 cells (80 flip-flops) with 15923 um2 of cell area on a die of 233.5 um square; its worst slacks are 0.128 ns (setup, slow library) and 0.163 ns (hold, fast library), and the flow takes about 4.6 minutes on two threads (calflow, CI run of 372a5d0).
+The calibration search runs inside the model bench, after each corner's fit, as a Verilator model in ngspice through d_cosim around the Verilog-A model with the parameters just fitted (clk_div from the model's frequency over 16, clk_ref at 100 MHz, vtune held at 0.42 V). Over targets every 20 MHz from 4.8 to 5.6 GHz the picked band keeps at least 95.2, 85.8, 81.1 and 74.0 MHz to spare at tt, ss_cold, ss_hot and ff_cold, and falls short of the band with the most spare by 10.9, 84.0, 0 and 39.5 MHz (printed, ungated; design review, finding D1). A search takes 8.76 us, or 11.67 us when it needs a fourth window. `make calibration` records the search every 10 MHz from 4.7 to 5.8 GHz at every corner on the same run's parameters (`doc/records/calibration.rst`). Routed by the stock flow, the search holds 1236 cells (80 flip-flops) with 15923 um2 of cell area on a die of 233.5 um square; its worst slacks are 0.128 ns (setup, slow library) and 0.163 ns (hold, fast library), and the flow took 8.8 minutes on two threads (calflow, same run).
 
 The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, the row function on the extracted core at the four corners, and the planted layout fault caught), has an area of 30107 um2, 0.4 % over the plan's 30000 um2 since the start-up kick gained its latch. `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.321 ohm to the pair, which misses it and stands in `signoff/pending` with its reason. It also holds every part of N+ Activ outside NWell within the 20 um of LU.b of a substrate tie (`lomvco_meas/ties.py`; the farthest part is 18.4 um from its tie), which the kit's deck as signoff runs it judges only shape by shape.
 
@@ -111,7 +111,7 @@ The picture is drawn from the GDS that `make layout` builds, by `layout/lomvco_c
 
 The crossings of the specification's ranges outside the sign-off corners (slow and cold at 1.32 V, fast and hot at 1.08 V, passives against transistors, and vdd_div 0.1 V above vdd at ss_hot and below it at ff_cold) are run by `make crossings`, outside CI, on the netlists of commit 5056255; `doc/crossings.rst` holds its table and names its run. Every row of the specification holds there, the chain among them with no error at any of the six (worst band_low 4.697 GHz at ss_hot_bcs, worst band_high 5.768 GHz at ff_cold_wcs, least overlap 128.6 MHz at ff_hot_lv). The project's fine_range misses at ff_hot_lv (82.1 fF) and ss_hot_bcs (98.7 fF), and chain_off at ff_hot_lv (34.0 uA, leakage at fast and hot); both stand in `signoff/pending`. Two entries of that run read "not measured" (chain_off at ss_cold_hv, 0.004 uA, and gate_offset at ss_hot_bcs, 0.12 mV): the sign-off tool took those small figures for a missing unit prefix, and the configuration has since declared them as printed. power, a row of tt alone, reads 10.28 mW at ff_cold_wcs.
 
-The CI run of 372a5d0 took 1394 s of wall time for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-24): 940 s in the rows of `signoff/lomvco.toml` and 415 s in its four planted faults, among them the calibration search's reset fault, caught by cal_reset. The CI run of d70d45f took 1410 s for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-23): 952 s in the rows of `signoff/lomvco.toml`, 413 s in its three planted faults, and under a minute for `signoff/lomvco_core.toml`. The time is a rough figure: an earlier release ran in about half its time here on another machine of the same kind (design review, finding E4). The band runs, the model bench and phasenoise (214,000 steps) are the longest, and the chain bench takes 55,000 steps a corner at 3.6 to 4.9 ms a step.
+The CI run of fea8f44 took 2955 s of wall time for the whole of `.ci/run` on the 8 cores of the machine where this release was built (a developer machine of the project's `chip` kind, 2026-12-25): 2126 s in the rows of `signoff/lomvco.toml`, 742 s in its four planted faults and under a minute for `signoff/lomvco_core.toml`. The time is a rough figure: on the same kind of machine the CI run of 372a5d0 took 1394 s the day before, with 940 s in the rows, and the chain bench's steps took about twice as long in this run as the 3.6 to 4.9 ms of that one (design review, finding E4). The band runs, the model bench and phasenoise (214,000 steps) are the longest, and the chain bench takes 55,000 steps a corner at 7.4 to 11.4 ms a step.
 
 ## 3. Ports
 
