@@ -999,9 +999,9 @@ signoff/lomvco_core.toml`` in the CI run (SIGNOFF PASS: drc, lvs, pex, the
 row function on the extracted core and the planted layout fault). The
 inductor lands on p, n and ct at the top edge.
 
-Every part of N+ Activ outside NWell lies within 18.4 um of a substrate tie,
-against the 20 um of the kit's rule LU.b (``make layout``, which stops on a
-part beyond it). The kit's deck, which signoff runs, flags only an N+ Activ
+Every part of N+ Activ outside NWell in the drawn layout lies within 18.4 um
+of a substrate tie, against the 20 um of the kit's rule LU.b (``make
+layout`` in the CI run, which stops on a part beyond it). The kit's deck, which signoff runs, flags only an N+ Activ
 shape that lies wholly beyond the 20 um, so this reach is the project's own
 check.
 

@@ -103,7 +103,7 @@ The worst point misses the stretch row's -110 dBc/Hz, and stands in `signoff/pen
 
 The calibration search runs inside the model bench, after each corner's fit, as a Verilator model in ngspice through d_cosim around the Verilog-A model with the parameters just fitted (clk_div from the model's frequency over 16, clk_ref at 100 MHz, vtune held at 0.42 V). Over targets every 20 MHz from 4.8 to 5.6 GHz the picked band keeps at least 95.2, 85.8, 81.1 and 74.0 MHz to spare at tt, ss_cold, ss_hot and ff_cold, and falls short of the band with the most spare by 10.9, 84.0, 0 and 39.5 MHz (printed, ungated; design review, finding D1). A search takes 8.76 us, or 11.67 us when it needs a fourth window. `make calibration` records the search every 10 MHz from 4.7 to 5.8 GHz at every corner on the same run's parameters (`doc/records/calibration.rst`). Routed by the stock flow, the search holds 1236 cells (80 flip-flops) with 15923 um2 of cell area on a die of 233.5 um square; its worst slacks are 0.128 ns (setup, slow library) and 0.163 ns (hold, fast library), and the flow took 8.8 minutes on two threads (calflow, same run).
 
-The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, the row function on the extracted core at the four corners, and the planted layout fault caught), has an area of 30107 um2, 0.4 % over the plan's 30000 um2 since the start-up kick gained its latch. `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.321 ohm to the pair, which misses it and stands in `signoff/pending` with its reason. It also holds every part of N+ Activ outside NWell within the 20 um of LU.b of a substrate tie (`lomvco_meas/ties.py`; the farthest part is 18.4 um from its tie), which the kit's deck as signoff runs it judges only shape by shape.
+The drawn core, from `signoff run signoff/lomvco_core.toml` in the same CI run (SIGNOFF PASS: drc, lvs, pex, the row function on the extracted core at the four corners, and the planted layout fault caught), has an area of 30107 um2, 0.4 % over the plan's 30000 um2 since the start-up kick gained its latch. `make layout` prints the route resistance of p and n by branch: 0.041 ohm to the bank and 0.019 ohm to the fine capacitors, inside 0.05 ohm, and 0.321 ohm to the pair, which misses it and stands in `signoff/pending` with its reason. It also holds every part of N+ Activ outside NWell within the 20 um of LU.b of a substrate tie (`lomvco_meas/ties.py`; the farthest part of the drawn layout is 18.4 um from its tie, `make layout` in the CI run of fea8f44), which the kit's deck as signoff runs it judges only shape by shape.
 
 ![Core layout](doc/img/lomvco_core_layout.png)
 
